@@ -13,8 +13,9 @@ setup:
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup
+signoff: setup layout
 	signoff run $(CONFIG)
+	signoff run signoff/vga_core.toml
 
 pending:
 	@cat signoff/pending
@@ -32,5 +33,25 @@ blocks:
 	  echo "$$block: build/blocks/$$block/run.log" || { echo "$$block failed"; exit 1; }; \
 	done
 
+# Block testbenches at the process and passive crossings, under build/crossings
+.PHONY: crossings
+crossings:
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) bench/blocks/crossings.py
+
 clean:
 	rm -rf build spec
+
+.PHONY: layout layout-png
+
+# Core layout into build/layout, then the gradient check on the drawn placement
+layout:
+	rm -rf build/layout
+	mkdir -p build
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/vga_core.tcl > build/layout.log 2>&1
+	@if grep -iE "error|must be" build/layout.log || ! test -s build/layout/vga_core.gds; then echo "layout failed, see build/layout.log"; exit 1; fi
+	$(PYTHON) -m vga.placement build/layout/vga_core.mag
+
+# Plot of the drawn core for the documents, from the GDS that make layout writes
+layout-png:
+	@test -s build/layout/vga_core.gds || { echo "no build/layout/vga_core.gds: run make layout first"; exit 1; }
+	$${PYTHON_EXE:-python3} layout/plot_layout.py build/layout/vga_core.gds doc/vga_core_layout.png

@@ -8,6 +8,12 @@ vddl vddl 0 {vdd}
 vsigp sigp 0 dc 0.45 ac 0.5
 vsign sign 0 dc 0.45 ac -0.5
 
+* DRAIN NODE PROBE
+* Equal and opposite currents into dp and dn read the capacitance of one drain
+* node, the coupling between them counted twice as the differential signal sees it.
+idrainp 0 xdut.dp dc 0 ac 0
+idrainn 0 xdut.dn dc 0 ac 0
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -16,6 +22,13 @@ op
 ac dec 40 1e6 2e9
 let gain_db = db(v(outp) - v(outn))
 wrdata bw_response.txt gain_db
+alter vsigp ac = 0
+alter vsign ac = 0
+alter idrainp ac = 1
+alter idrainn ac = -1
+ac lin 1 10e6 10e6
+let dp_cap_ff = 1e15*imag(1/v(xdut.dp))/(2*pi*10e6)
+echo "dp_cap_ff = $&dp_cap_ff"
 rusage everything
 .endc
 .end

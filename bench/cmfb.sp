@@ -23,9 +23,11 @@ xoutbuf vdd vss dp dn outp outn nbias vga_outbuf
 xcmfb vdd vss outp outn vref nbias pcmdrive vga_cmfb
 vprobe pcmdrive pcm dc 0 ac 0
 iprobe vss pcm dc 0 ac 0
-cwpbias pbias vss 40f
-cwnbias nbias vss 30f
-cwpcm pcm vss 20f
+cwire_pbias pbias vss 40f
+cwire_nbias nbias vss 30f
+cwire_pcm pcm vss 20f
+cwire_run_dp dp vss 10f
+cwire_run_dn dn vss 10f
 .ends
 
 .control

@@ -25,7 +25,7 @@ setplot const
 let runtemp = op1.v(benchtemp)
 let supply = op1.v(vdd)
 * Scalars live in the constant plot, so each new analysis leaves them in place.
-foreach name step vc gain diffin margin margin_mv bit search b2 b1 b0 t2 t1 t0 low_gain
+foreach name step vc gain diffin margin margin_mv bit search b2 b1 b0 t2 t1 t0 low_gain room lowest
   let $name = 0
 end
 foreach name source top topb tail tailb bottom bottomb router load sink cmfbtail
@@ -73,19 +73,29 @@ foreach code 0 7
     let diffin = $sense*0.1
     alter vdifference dc = $&diffin
     op
-    let source = supply - v(xdut.xladdera.vs) - 0.1 - abs(@m.xdut.xladdera.xmc.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    let source = supply - v(xdut.xladdera.vs) - 0.1 - abs(@m.xdut.xladdera.xmc_1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
     let top = supply - v(xdut.ta0) - 0.05 - abs(@m.xdut.xrouter.xmha.msky130_fd_pr__pfet_01v8[vdsat])
     let topb = supply - v(xdut.tb0) - 0.05 - abs(@m.xdut.xrouter.xmhb.msky130_fd_pr__pfet_01v8[vdsat])
-    let tail = vecmin(v(xdut.xcore.tail5)) - 0.15
-    let tailb = vecmin(v(xdut.xcore.tail6)) - 0.15
+    let tail = 1
+    let lowest = 1
+    foreach k 0 1 2 3 4 5 6 7 8 9 10 11
+      let room = v(xdut.xcore.tail$k) - 0.05 - @m.xdut.xcore.xt{$k}.msky130_fd_pr__nfet_01v8[vdsat]
+      if room < tail
+        let tail = room
+        let tailb = $k
+      end
+      if v(xdut.xcore.tail$k) < lowest
+        let lowest = v(xdut.xcore.tail$k)
+      end
+    end
     let bottom = v(xdut.ta11) - 0.05 - abs(@m.xdut.xrouter.xmla.msky130_fd_pr__nfet_01v8_lvt[vdsat])
     let bottomb = v(xdut.tb11) - 0.05 - abs(@m.xdut.xrouter.xmlb.msky130_fd_pr__nfet_01v8_lvt[vdsat])
     let router = v(vcp) + abs(@m.xdut.xrouter.xmp.msky130_fd_pr__pfet_01v8_lvt[vth]) - v(xdut.xrouter.ngate)
     let load = supply - (v(xdut.dp) + v(xdut.dn))/2 - 0.19 - abs(@m.xdut.xcore.xlp.msky130_fd_pr__pfet_01v8[vdsat])
-    let sink = (v(outp) + v(outn))/2 - 0.16 - abs(@m.xdut.xoutbuf.xmsp.msky130_fd_pr__nfet_01v8[vdsat])
+    let sink = (v(outp) + v(outn))/2 - 0.16 - abs(@m.xdut.xoutbuf.xmsp_1.msky130_fd_pr__nfet_01v8[vdsat])
     let cmfbtail = supply - v(xdut.xcmfb.tail) - abs(@m.xdut.xcmfb.xmt.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-    echo "margins code $code sense $sense: source $&source top $&top $&topb tail $&tail $&tailb bottom $&bottom $&bottomb router $&router load $&load sink $&sink cmfb $&cmfbtail"
-    foreach item source top topb tail tailb bottom bottomb router load sink cmfbtail
+    echo "margins code $code sense $sense: source $&source top $&top $&topb tail $&tail (pair $&tailb, lowest tail node $&lowest V) bottom $&bottom $&bottomb router $&router load $&load sink $&sink cmfb $&cmfbtail"
+    foreach item source top topb tail bottom bottomb router load sink cmfbtail
       if $item < margin
         let margin = $item
       end
@@ -97,22 +107,33 @@ echo "margin_mv = $&margin_mv"
 alter vdifference dc = 0
 
 * TRIM CODES
-* Minimum gain at every code, at 27 C for the trim search and at the run's own
-* temperature for the range at the code that the search picks.
+* Minimum gain at every code, at 27 C and 1.8 V for the trim search as a tester
+* would run it, and at the run's own temperature and supply for the range at the
+* code that the search picks.
 echo "code search_db min_gain_db" > gain_codes.txt
 foreach code 0 1 2 3 4 5 6 7
   let b2 = floor($code/4)
   let b1 = floor(($code - 4*b2)/2)
   let b0 = $code - 4*b2 - 2*b1
+  let t2 = b2*1.8
+  let t1 = b1*1.8
+  let t0 = b0*1.8
+  alter vtrim2 dc = $&t2
+  alter vtrim1 dc = $&t1
+  alter vtrim0 dc = $&t0
+  alter vdd dc = 1.8
+  alter vddl dc = 1.8
+  option temp=27
+  ac lin 1 1e6 1e6
+  let search = db(v(outp) - v(outn))
   let t2 = b2*supply
   let t1 = b1*supply
   let t0 = b0*supply
   alter vtrim2 dc = $&t2
   alter vtrim1 dc = $&t1
   alter vtrim0 dc = $&t0
-  option temp=27
-  ac lin 1 1e6 1e6
-  let search = db(v(outp) - v(outn))
+  alter vdd dc = $&supply
+  alter vddl dc = $&supply
   option temp=$&runtemp
   ac lin 1 1e6 1e6
   let low_gain = db(v(outp) - v(outn))

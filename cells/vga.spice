@@ -19,7 +19,9 @@ xoutbuf vdd vss dp dn outp outn nbias vga_outbuf
 xcmfb vdd vss outp outn vref nbias pcm vga_cmfb
 
 * WIRING BETWEEN BLOCKS
-cwpbias pbias vss 40f $ wire estimate, pbias runs to both ladders
-cwnbias nbias vss 30f $ wire estimate
-cwpcm pcm vss 20f $ wire estimate
+cwire_pbias pbias vss 40f $ runs to both ladders
+cwire_nbias nbias vss 30f
+cwire_pcm pcm vss 20f
+cwire_run_dp dp vss 10f $ core to output follower
+cwire_run_dn dn vss 10f
 .ends

@@ -1,18 +1,18 @@
 .subckt vga_bias vdd vss itail ispace pbias nbias
 
 * CORE
-xmp1 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA diode, the pbias reference
-xmp2 nbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.88 l=1 nf=1 ad=0.5452 as=0.5452 pd=4.34 ps=4.34 $ narrowed from 2 to offset the narrow-width gain
-xmn1 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA diode, the nbias reference
-xmn2_1 pbias nbias deg vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ eight copies of xmn1 at twice its current
-xmn2_2 pbias nbias deg vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn2_3 pbias nbias deg vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn2_4 pbias nbias deg vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn2_5 pbias nbias deg vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn2_6 pbias nbias deg vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn2_7 pbias nbias deg vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn2_8 pbias nbias deg vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xr1 deg deg1 vss sky130_fd_pr__res_high_po w=5.73 l=2.25 $ 23 R_u set 20 uA at tt
+xmp1 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 20 uA diode, the pbias reference
+xmp2 nbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.52 l=2 nf=1 ad=2.181 as=2.181 pd=15.62 ps=15.62 $ narrowed from 8 to offset the narrow-width gain
+xmn1 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA diode, the nbias reference
+xmn2_1 pbias nbias deg vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ eight copies of xmn1 at twice its current
+xmn2_2 pbias nbias deg vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn2_3 pbias nbias deg vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn2_4 pbias nbias deg vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn2_5 pbias nbias deg vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn2_6 pbias nbias deg vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn2_7 pbias nbias deg vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn2_8 pbias nbias deg vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xr1 deg deg1 vss sky130_fd_pr__res_high_po w=5.73 l=2.25 $ 20 R_u set 20 uA at tt
 xr2 deg1 deg2 vss sky130_fd_pr__res_high_po w=5.73 l=2.25
 xr3 deg2 deg3 vss sky130_fd_pr__res_high_po w=5.73 l=2.25
 xr4 deg3 deg4 vss sky130_fd_pr__res_high_po w=5.73 l=2.25
@@ -31,14 +31,11 @@ xr16 deg15 deg16 vss sky130_fd_pr__res_high_po w=5.73 l=2.25
 xr17 deg16 deg17 vss sky130_fd_pr__res_high_po w=5.73 l=2.25
 xr18 deg17 deg18 vss sky130_fd_pr__res_high_po w=5.73 l=2.25
 xr19 deg18 deg19 vss sky130_fd_pr__res_high_po w=5.73 l=2.25
-xr20 deg19 deg20 vss sky130_fd_pr__res_high_po w=5.73 l=2.25
-xr21 deg20 deg21 vss sky130_fd_pr__res_high_po w=5.73 l=2.25
-xr22 deg21 deg22 vss sky130_fd_pr__res_high_po w=5.73 l=2.25
-xr23 deg22 vss vss sky130_fd_pr__res_high_po w=5.73 l=2.25
+xr20 deg19 vss vss sky130_fd_pr__res_high_po w=5.73 l=2.25
 
 * OUTPUTS
-xmp3 itail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA
-xmp4 ispace pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.88 l=1 nf=1 ad=0.5452 as=0.5452 pd=4.34 ps=4.34 $ 10 uA, sized as xmp2
+xmp3 itail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 20 uA
+xmp4 ispace pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.52 l=2 nf=1 ad=2.181 as=2.181 pd=15.62 ps=15.62 $ 10 uA, sized as xmp2
 
 * START-UP
 xmsp idle nbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, its current is the only idle draw
@@ -64,6 +61,6 @@ xcp vdd pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=10 nf=1 ad=2.9 as=2.9 p
 xcn vss nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.8 pF
 
 * WIRING
-cw1 pbias vss 5f $ wire estimate
-cw2 nbias vss 5f $ wire estimate
+cwire_pbias_local pbias vss 5f
+cwire_nbias_local nbias vss 5f
 .ends

@@ -3,7 +3,28 @@
 * FOLLOWER
 * The well is tied to vs. With the well at vdd the body effect adds 0.05 to 0.09 V to V_SG and the ladder top runs out of headroom at ss -40 C.
 xmf vss in vs vs sky130_fd_pr__pfet_01v8_lvt w=96 l=0.35 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9 $ V_SG 0.71 V at ss -40 C and 0.45 mA
-xmc vs pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=90 l=1 nf=10 ad=13.05 as=15.66 pd=92.9 ps=111.48 $ 22.5 times the 4/1 pbias diode for 0.45 mA
+xmc_1 vs pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 22 copies of the pbias diode, 0.44 mA
+xmc_2 vs pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xmc_3 vs pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xmc_4 vs pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xmc_5 vs pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xmc_6 vs pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xmc_7 vs pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xmc_8 vs pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xmc_9 vs pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xmc_10 vs pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xmc_11 vs pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xmc_12 vs pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xmc_13 vs pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xmc_14 vs pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xmc_15 vs pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xmc_16 vs pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xmc_17 vs pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xmc_18 vs pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xmc_19 vs pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xmc_20 vs pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xmc_21 vs pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xmc_22 vs pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
 * UPPER LADDER
 xr1 t0 t1 vss sky130_fd_pr__res_high_po w=5.73 l=2.25
@@ -28,18 +49,18 @@ xr12 t10 t11 vss sky130_fd_pr__res_high_po w=5.73 l=2.25
 
 * WIRING
 * The vs estimate includes about 30 fF of follower n-well, which the device model leaves out.
-cvs vs vss 50f $ wire estimate
-ct0 t0 vss 5f $ wire estimate
-ct1 t1 vss 5f $ wire estimate
-ct2 t2 vss 5f $ wire estimate
-ct3 t3 vss 5f $ wire estimate
-ct4 t4 vss 5f $ wire estimate
-ct5 t5 vss 5f $ wire estimate
-ct6 t6 vss 5f $ wire estimate
-ct7 t7 vss 5f $ wire estimate
-ct8 t8 vss 5f $ wire estimate
-ct9 t9 vss 5f $ wire estimate
-ct10 t10 vss 5f $ wire estimate
-ct11 t11 vss 5f $ wire estimate
+cwire_vs vs vss 50f
+cwire_t0 t0 vss 5f
+cwire_t1 t1 vss 5f
+cwire_t2 t2 vss 5f
+cwire_t3 t3 vss 5f
+cwire_t4 t4 vss 5f
+cwire_t5 t5 vss 5f
+cwire_t6 t6 vss 5f
+cwire_t7 t7 vss 5f
+cwire_t8 t8 vss 5f
+cwire_t9 t9 vss 5f
+cwire_t10 t10 vss 5f
+cwire_t11 t11 vss 5f
 
 .ends vga_ladder

@@ -54,14 +54,15 @@ xmpb_20 sense pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 a
 
 * REPLICA PAIR
 * xm2 is diode-connected and xmf holds the drain of xm1 one V_GS above x, so both replicas see
-* about the same V_DS. Cascodes are avoided because with them Newton never converged from a cold
+* about the same V_DS. xm2 sits in an isolated p-well at x, like the gain pairs, so neither
+* replica has body effect. Cascodes are avoided because with them Newton never converged from a cold
 * start, and with ngbehavior=hsa every DC sweep point starts cold.
 xm1 sense g vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.3 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ one gain-pair device at 10 uA
-xm2a g g x vss sky130_fd_pr__nfet_01v8 w=20 l=0.3 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ k = 4 copies of xm1
-xm2b g g x vss sky130_fd_pr__nfet_01v8 w=20 l=0.3 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-xm2c g g x vss sky130_fd_pr__nfet_01v8 w=20 l=0.3 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-xm2d g g x vss sky130_fd_pr__nfet_01v8 w=20 l=0.3 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-xr1 x x1 vss sky130_fd_pr__res_high_po w=5.73 l=2.25 $ 12 R_u, about 20 uA at tt
+xm2a g g x x sky130_fd_pr__nfet_01v8 w=20 l=0.3 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ k = 4 copies of xm1
+xm2b g g x x sky130_fd_pr__nfet_01v8 w=20 l=0.3 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xm2c g g x x sky130_fd_pr__nfet_01v8 w=20 l=0.3 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xm2d g g x x sky130_fd_pr__nfet_01v8 w=20 l=0.3 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xr1 x x1 vss sky130_fd_pr__res_high_po w=5.73 l=2.25 $ 15 R_u, 20 uA at tt
 xr2 x1 x2 vss sky130_fd_pr__res_high_po w=5.73 l=2.25
 xr3 x2 x3 vss sky130_fd_pr__res_high_po w=5.73 l=2.25
 xr4 x3 x4 vss sky130_fd_pr__res_high_po w=5.73 l=2.25
@@ -72,7 +73,10 @@ xr8 x7 x8 vss sky130_fd_pr__res_high_po w=5.73 l=2.25
 xr9 x8 x9 vss sky130_fd_pr__res_high_po w=5.73 l=2.25
 xr10 x9 x10 vss sky130_fd_pr__res_high_po w=5.73 l=2.25
 xr11 x10 x11 vss sky130_fd_pr__res_high_po w=5.73 l=2.25
-xr12 x11 vss vss sky130_fd_pr__res_high_po w=5.73 l=2.25
+xr12 x11 x12 vss sky130_fd_pr__res_high_po w=5.73 l=2.25
+xr13 x12 x13 vss sky130_fd_pr__res_high_po w=5.73 l=2.25
+xr14 x13 x14 vss sky130_fd_pr__res_high_po w=5.73 l=2.25
+xr15 x14 vss vss sky130_fd_pr__res_high_po w=5.73 l=2.25
 
 * LOOP
 xmf y sense x vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.3 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ lvt follower, sense lands within 40 mV of g - x
@@ -154,8 +158,8 @@ xmip2 sel2 trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as
 xmin2 sel2 trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * WIRING
-cw1 y vss 5f $ wire estimate
-cw4 sense vss 5f $ wire estimate
-cw2 x vss 10f $ wire estimate
-cw3 rs vss 20f $ wire estimate
+cwire_y y vss 5f
+cwire_sense sense vss 5f
+cwire_x x vss 10f
+cwire_rs rs vss 20f
 .ends

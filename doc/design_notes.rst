@@ -62,7 +62,10 @@ Replica dV_GS moving with drain voltage
 ---------------------------------------
 
 Drain-induced barrier lowering on the L = 0.3 um replica moved dV_GS by about
-12 mV per volt. lvt cascodes now hold both replica drains near 0.2 V.
+12 mV per volt. lvt cascodes were tried on both replica drains, and were later
+removed because the block then never converged from a cold start (see the note
+on the spacing reference below). The follower xmf now holds the drain of the
+narrow replica one V_GS above x, which gives both replicas nearly the same V_DS.
 
 Mirror ratios built from nf or total width
 ------------------------------------------
@@ -71,6 +74,9 @@ A 16:1 ratio made with nf gave an 18 % error, and an nf-built trim mirror up to
 30 %, because in the kit's models the threshold depends on the width that
 selects the bin. Every ratio that matters is now made of repeated unit
 instances, which give the same result with and without ngspice's HSPICE mode.
+The rule now holds in every cell: the follower current sources are 22 copies of
+the pbias diode, the output sinks 6 copies of the nbias diode, and nf only splits
+a single device into fingers.
 
 Trim switches leaking
 ---------------------
@@ -170,3 +176,68 @@ With the start-up device disabled (the planted fault), the bias still came up at
 ff 85 C on the 1 ms ramp, from leakage. The fault is still caught at every other
 run of the startup row. We keep the case as it is, because the start-up device
 only has to be sufficient, and a bias that starts without it is no hazard.
+
+Centre tails out of headroom at fs 85 C
+---------------------------------------
+
+The gain bench at fs (fast PMOS, slow NMOS), 85 C, 1.62 V and input 0.40 V put
+the centre tail node at 0.129 V. Two things were wrong there. The pair V_GS
+carried about 30 mV of body effect from its own tail voltage, and the 8/1 um
+tail device had a V_dsat of 0.156 V at 85 C, so at 0.15 V it had already lost
+12 % of its current. The fixed 0.15 V need in the margin hid the second fault.
+
+We tried two other pair sizes first (gain bench conditions run by hand, schematic):
+
+- L = 0.15 um pairs lowered V_GS by 31 mV but cut the maximum gain by 4 dB, because
+  the pairs' output resistance fell.
+- 40/0.3 um pairs lowered V_GS by 36 mV but the bandwidth fell to 44 MHz at ss
+  85 C, because the pair C_gd, multiplied at the taps, loads the followers.
+
+The fix keeps the 20/0.3 um nfet_01v8 pairs and puts each pair in its own
+isolated p-well tied to its tail, which removes the body effect (tail node 0.153
+V at the same condition). The wide replica in the spacing reference sits in an
+isolated p-well at its source too, so the spacing still tracks. The tails are
+32/0.5 um (V_dsat 0.078 V at 85 C). The gain bench now takes the tail margin over
+all twelve tails against each tail's own V_dsat plus 50 mV, as for the other
+current sources, and prints the lowest tail node.
+
+Wider spacing after the p-well change
+-------------------------------------
+
+Removing the body effect from the wide replica raised dV_GS from 49.6 to 60.9 mV
+at tt, so the full-scale spacing grew to about 0.54 of the curve width and the
+range to 15.3 dB. The ladder tops then ran into the top mirrors at ss 85 C
+(headroom margin -8.5 mV). R_S went from 12 to 15 units, which brings the range
+back to about 13.4 dB at code 4 and the top margins above zero.
+
+Follower current source short at sf -40 C
+-----------------------------------------
+
+The crossing runs found the follower current source 36 mV and the top mirror
+25 mV short at sf (fast NMOS, slow PMOS), -40 C, 1.62 V, input 0.50 V (gain bench
+with a corner of its own). The slow PMOS puts the follower source highest there,
+and the L = 2 um pbias unit had a V_dsat near 0.27 V. The pbias unit is now 16/2
+um (two fingers), so the current sources run at half the density, and with R_S
+at 15 units both margins are 15 mV or more. sf -40 C is now a corner of the
+sign-off configuration.
+
+Minimum gain moving with supply
+-------------------------------
+
+Minimum gain at tt rose 0.74 dB from 1.62 to 1.98 V. The tail current rose 9 %,
+because the beta multiplier and its mirrors were L = 1 um devices whose V_DS
+follows the supply. All bias devices, and every device that copies pbias or
+nbias, are now L = 2 um, which halves the change (0.47 dB). The trim code is
+picked at 27 C and 1.8 V, as a tester would, and an own row checks the
+trimmed minimum gain at both supply ends and both temperature ends.
+
+Bandwidth margin for the drawn core
+-----------------------------------
+
+At ss, 85 C, 1.62 V and high resistance the schematic gave 73.5 MHz, with about
+77 fF per drain node left before 60 MHz. We added a floorplan estimate to the
+core before drawing it (40 fF per drain for the bus and its runs, 12 fF from dp
+to dn) and 10 fF per drain at the top level for the run to the output followers,
+which stays when the core is extracted. The margin was then won in the circuit:
+R_D went from 34 to 26 um of res_high_po, trading about 1.5 dB of maximum gain
+for 20 % more bandwidth. The bw bench prints the drain capacitance (dp_cap_ff).

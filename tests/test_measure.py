@@ -179,6 +179,69 @@ def test_gain_range():
     assert measure.gain_range(gain[::-1]) == pytest.approx(measure.gain_range(gain))
 
 
+def _control():
+    return np.round(np.arange(0.3, -0.3001, -0.005), 4)
+
+
+def test_control_law_linear():
+    control = _control()
+    span, slope = measure.control_law(control, 8 + 20 * (control + 0.3), 0.3)
+    assert span == pytest.approx(480, abs=0.01)
+    assert slope == pytest.approx(20, rel=1e-6)
+
+
+def test_control_law_tanh_width():
+    control = _control()
+    width = 0.05
+    span, slope = measure.control_law(control, 14 + 7 * np.tanh(control / width), 0.3)
+    assert span == pytest.approx(2000 * width * np.arctanh(0.8 * np.tanh(0.3 / width)), abs=0.5)
+    assert slope == pytest.approx(7 / width, rel=0.01)
+
+
+def test_control_law_either_order_and_sense():
+    control = _control()
+    gain = 14 + 7 * np.tanh((control - 0.04) / 0.09)
+    expected = measure.control_law(control, gain, 0.3)
+    assert measure.control_law(control[::-1], gain[::-1], 0.3) == pytest.approx(expected)
+    assert measure.control_law(-control, gain, 0.3) == pytest.approx(expected)
+
+
+def test_control_law_scale_error_caught():
+    control = _control()
+    gain = 8 + 20 * (control + 0.3)
+    span, slope = measure.control_law(2 * control, gain)
+    assert span == pytest.approx(960, abs=0.01)
+    assert slope == pytest.approx(10, rel=1e-6)
+    for scale in (2, 0.5, 1000):
+        with pytest.raises(MeasureError):
+            measure.control_law(scale * control, gain, 0.3)
+
+
+def test_control_law_bad_input_fails():
+    control = _control()
+    gain = 8 + 20 * (control + 0.3)
+    garbled = gain.copy()
+    garbled[40] = np.nan
+    for args in ((control, garbled), (control[:4], gain[:4]), (control, gain[:-1]), ([], []),
+                 (control, np.full(control.size, 10.0)), (np.zeros(control.size), gain)):
+        with pytest.raises(MeasureError):
+            measure.control_law(*args)
+    with pytest.raises(MeasureError):
+        measure.control_law(control, ["a"] * control.size)
+
+
+def test_end_change():
+    control = _control()
+    top, bottom = measure.end_change(control, 8 + 20 * (control + 0.3), 0.02, 0.3)
+    assert top == pytest.approx(0.4, abs=1e-9)
+    assert bottom == pytest.approx(0.4, abs=1e-9)
+    gain = 14 + 7 * np.tanh(control / 0.03)
+    top, bottom = measure.end_change(control[::-1], gain[::-1], 0.02, 0.3)
+    assert top < 1e-3 and bottom < 1e-3
+    with pytest.raises(MeasureError):
+        measure.end_change(control, gain, 0.002, 0.3)
+
+
 def test_ripple_known_wobble():
     vin = np.linspace(-0.1, 0.1, 201)
     slope = 2 * (1 + 0.05 * np.cos(2 * np.pi * vin / 0.05))

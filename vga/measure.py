@@ -153,6 +153,65 @@ def gain_range(gain_db):
     return float(gain_db.max() - gain_db.min())
 
 
+def _law(control, gain_db, full_scale):
+    try:
+        control, gain_db = np.asarray(control, dtype=float), np.asarray(gain_db, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"control or gain not numeric ({error})") from error
+    control = _vector(control, "control", 5)
+    gain_db = _vector(gain_db, "gain", control.size)
+    if gain_db.size != control.size:
+        raise MeasureError("control and gain differ in length")
+    order = np.argsort(control, kind="stable")
+    control, gain_db = control[order], gain_db[order]
+    if np.any(np.diff(control) <= 0):
+        raise MeasureError("control values repeat")
+    if full_scale is not None:
+        # A control read at the wrong scale (a factor of 2, or millivolts) must not pass as a wide law.
+        low, high = -control[0] / full_scale, control[-1] / full_scale
+        if not (0.95 <= low <= 1.05 and 0.95 <= high <= 1.05):
+            raise MeasureError(f"control runs from {control[0]:.4g} to {control[-1]:.4g}, not +-{full_scale:g}")
+    return control, gain_db
+
+
+def control_law(control, gain_db, full_scale=None):
+    """Control span between 10 % and 90 % of the gain range in dB, in mV, and the steepest slope in dB/V.
+
+    Each level is taken where the gain first reaches it from the low-gain end, by linear
+    interpolation, so the result does not depend on the order of the sweep or on the
+    sign of the law. With full_scale, the control must run from -full_scale to +full_scale."""
+    control, gain_db = _law(control, gain_db, full_scale)
+    span = gain_db.max() - gain_db.min()
+    if not span > 0:
+        raise MeasureError("the gain does not change over the sweep")
+    if gain_db[-1] < gain_db[0]:
+        control, gain_db = -control[::-1], gain_db[::-1]
+    crossings = []
+    for fraction in (0.1, 0.9):
+        level = gain_db.min() + fraction * span
+        index = int(np.argmax(gain_db >= level))
+        if index == 0:
+            crossings.append(control[0])
+            continue
+        low, high = gain_db[index - 1], gain_db[index]
+        crossings.append(control[index - 1] + (level - low) / (high - low) * (control[index] - control[index - 1]))
+    slope = np.abs(np.diff(gain_db) / np.diff(control))
+    return float(1000 * abs(crossings[1] - crossings[0])), float(slope.max())
+
+
+def end_change(control, gain_db, width, full_scale=None):
+    """Gain change in dB within the given width of each end of the control, highest end first."""
+    control, gain_db = _law(control, gain_db, full_scale)
+    if not width > 0:
+        raise MeasureError("width must be positive")
+    changes = []
+    for inside in (control >= control[-1] - width * (1 + 1e-6), control <= control[0] + width * (1 + 1e-6)):
+        if np.count_nonzero(inside) < 2:
+            raise MeasureError(f"fewer than two points within {width:g} of an end")
+        changes.append(float(gain_db[inside].max() - gain_db[inside].min()))
+    return changes[0], changes[1]
+
+
 def ripple_db(input_voltage, output_voltage, span):
     """Peak-to-peak ripple of the incremental gain, in dB, over |input| <= span."""
     input_voltage = _vector(input_voltage, "input", 5)

@@ -49,6 +49,12 @@ def gain(folder):
     _say("range_db", min(sweep_range, trimmed_range))
     _say("monotonic", measure.monotonic(control, incremental))
     _say("cm_err_mv", float(abs(common_mode).max()))
+    span, slope = measure.control_law(control, incremental, full_scale=0.3)
+    _say("control_span_mv", span)
+    _say("peak_slope_db_per_v", slope)
+    top, bottom = measure.end_change(control, incremental, 0.02, full_scale=0.3)
+    _say("end_change_max_gain_db", top)
+    _say("end_change_min_gain_db", bottom)
 
 
 def bw(folder):
@@ -61,6 +67,11 @@ def hd3(folder):
     for end in ("max_gain", "min_gain"):
         record = measure.read_table(folder / f"hd3_{end}.txt", ["time", "vout"])
         _say(f"{end}_dbc", measure.hd3_dbc(record["time"], record["vout"], HD3_FREQUENCY, HD3_PERIODS))
+
+
+def ripple(folder):
+    record = measure.read_table(folder / "ripple.txt", ["vin", "vout"])
+    _say("ripple_db", measure.ripple_db(record["vin"], record["vout"], trim.RIPPLE_SPAN))
 
 
 def startup(folder):
@@ -88,7 +99,7 @@ def noise(folder):
 
 
 def main(argv):
-    benches = {"gain": gain, "bw": bw, "hd3": hd3, "startup": startup, "noise": noise}
+    benches = {"gain": gain, "bw": bw, "hd3": hd3, "ripple": ripple, "startup": startup, "noise": noise}
     if len(argv) != 1 or argv[0] not in benches:
         print(f"usage: python3 -m vga.post {{{','.join(benches)}}}", file=sys.stderr)
         return 2

@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 TARGET_FILE = ROOT / "bench" / "trim_target.spice"
 STALE_LIMIT_DB = 0.2
 SEARCH_TEMP = 27
+SEARCH_VDD = 1.8
 RIPPLE_SPAN = 0.1
 CODES = range(8)
 
@@ -38,6 +39,8 @@ alter vcontrol dc = -0.3
 """
 
 SEARCH = """option temp={temp}
+alter vdd dc = {vdd}
+alter vddl dc = {vdd}
 foreach code {codes}
   let b2 = floor($code/4)
   let b1 = floor(($code - 4*b2)/2)
@@ -110,7 +113,7 @@ def main():
         target = target_db()
 
         codes = " ".join(str(code) for code in CODES)
-        found = simulate(folder, "search", SEARCH.format(temp=SEARCH_TEMP, codes=codes, vdd=supply), environment)
+        found = simulate(folder, "search", SEARCH.format(temp=SEARCH_TEMP, codes=codes, vdd=SEARCH_VDD), environment)
         gains = {int(code): gain for code, gain in read_lines(found, "search", 2)}
         if sorted(gains) != list(CODES):
             raise measure.MeasureError(f"search gave codes {sorted(gains)}")

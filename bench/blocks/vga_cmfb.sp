@@ -8,7 +8,7 @@ vga_cmfb block bench
 vsup vdd 0 dc {vdd} pwl(0 0 1u {vdd})
 vicmfb vdd vddcmfb 0
 ibias vdd nbias 10u
-xmbias nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbias nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the nbias diode
 vref vref 0 0.45
 
 * CORE STAND-IN
@@ -64,6 +64,11 @@ op
 let load_vdsat = abs(@m.xlp.msky130_fd_pr__pfet_01v8[vdsat])
 let load_margin_mv = (v(vdd) - v(dp) - load_vdsat - 0.19)*1000
 print load_margin_mv
+let v_pcasc = v(xcmfb.pcasc)
+let v_ncasc = v(xcmfb.ncasc)
+let casc_n_margin_mv = (v(xcmfb.p2) - v(xcmfb.c6) - @m.xcmfb.xm6c.msky130_fd_pr__nfet_01v8[vdsat])*1000
+let casc_p_margin_mv = (v(xcmfb.c8) - v(pcmdrv) - abs(@m.xcmfb.xm8c.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1000
+print v_pcasc v_ncasc casc_n_margin_mv casc_p_margin_mv
 
 alter vprobe acmag=1
 alter iprobe acmag=0

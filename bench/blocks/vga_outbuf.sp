@@ -7,7 +7,7 @@ vga_outbuf block bench
 * SUPPLY AND BIAS
 vsup vdd 0 {vdd}
 ibias vdd nbias 10u
-xmbias nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbias nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the nbias diode
 
 * CORE STAND-IN
 * Each drain node is driven through the core's 5.5 kOhm output resistance and
@@ -42,8 +42,8 @@ reset
 op
 let vout = v(outp)
 let vgs_o = v(dp) - v(outp)
-let isink_ua = @m.xbuf.xmsp.msky130_fd_pr__nfet_01v8[id]*1e6
-let vdsat_sink = @m.xbuf.xmsp.msky130_fd_pr__nfet_01v8[vdsat]
+let isink_ua = (@m.xbuf.xmsp_1.msky130_fd_pr__nfet_01v8[id] + @m.xbuf.xmsp_2.msky130_fd_pr__nfet_01v8[id] + @m.xbuf.xmsp_3.msky130_fd_pr__nfet_01v8[id] + @m.xbuf.xmsp_4.msky130_fd_pr__nfet_01v8[id] + @m.xbuf.xmsp_5.msky130_fd_pr__nfet_01v8[id] + @m.xbuf.xmsp_6.msky130_fd_pr__nfet_01v8[id])*1e6
+let vdsat_sink = @m.xbuf.xmsp_1.msky130_fd_pr__nfet_01v8[vdsat]
 let sink_margin_mv = (0.45 - 0.11 - vdsat_sink - 0.05)*1000
 print vout vgs_o isink_ua sink_margin_mv
 
