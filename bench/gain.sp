@@ -15,6 +15,14 @@ esignalp sigp common difference 0 0.5
 esignaln sign common difference 0 -0.5
 btemperature benchtemp 0 v=temper
 
+* SATURATION REFERENCES
+* Extraction renumbers the devices of the drawn core, so the V_dsat of a tail and
+* of a load is read from a copy of each, biased from the run's own tail current.
+itailcopy vdd tailcopy dc 20u
+xtailcopy tailcopy tailcopy 0 0 sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+iloadcopy loadcopy 0 dc 120u
+xloadcopy loadcopy loadcopy vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -24,8 +32,9 @@ op
 setplot const
 let runtemp = op1.v(benchtemp)
 let supply = op1.v(vdd)
+let commonmode = op1.v(common)
 * Scalars live in the constant plot, so each new analysis leaves them in place.
-foreach name step vc gain diffin margin margin_mv bit search b2 b1 b0 t2 t1 t0 low_gain room lowest
+foreach name step vc gain diffin margin margin_mv bit search b2 b1 b0 t2 t1 t0 low_gain room lowest tailcurrent loadcurrent
   let $name = 0
 end
 foreach name source top topb tail tailb bottom bottomb router load sink cmfbtail
@@ -63,6 +72,10 @@ alter vcontrol dc = -0.3
 
 * HEADROOM MARGINS
 * Minimum gain, codes 0 and 7, 50 mV of DC on each input in both senses.
+let tailcurrent = abs(@m.xdut.xbias.xmp3.msky130_fd_pr__pfet_01v8_lvt[id])
+let loadcurrent = 6*tailcurrent
+alter itailcopy dc = $&tailcurrent
+alter iloadcopy dc = $&loadcurrent
 let margin = 1
 foreach code 0 7
   let bit = $code/7*supply
@@ -79,7 +92,7 @@ foreach code 0 7
     let tail = 1
     let lowest = 1
     foreach k 0 1 2 3 4 5 6 7 8 9 10 11
-      let room = v(xdut.xcore.tail$k) - 0.05 - @m.xdut.xcore.xt{$k}.msky130_fd_pr__nfet_01v8[vdsat]
+      let room = v(xdut.xcore.tail$k) - 0.05 - @m.xtailcopy.msky130_fd_pr__nfet_01v8[vdsat]
       if room < tail
         let tail = room
         let tailb = $k
@@ -91,7 +104,7 @@ foreach code 0 7
     let bottom = v(xdut.ta11) - 0.05 - abs(@m.xdut.xrouter.xmla.msky130_fd_pr__nfet_01v8_lvt[vdsat])
     let bottomb = v(xdut.tb11) - 0.05 - abs(@m.xdut.xrouter.xmlb.msky130_fd_pr__nfet_01v8_lvt[vdsat])
     let router = v(vcp) + abs(@m.xdut.xrouter.xmp.msky130_fd_pr__pfet_01v8_lvt[vth]) - v(xdut.xrouter.ngate)
-    let load = supply - (v(xdut.dp) + v(xdut.dn))/2 - 0.19 - abs(@m.xdut.xcore.xlp.msky130_fd_pr__pfet_01v8[vdsat])
+    let load = supply - (v(xdut.dp) + v(xdut.dn))/2 - 0.19 - abs(@m.xloadcopy.msky130_fd_pr__pfet_01v8[vdsat])
     let sink = (v(outp) + v(outn))/2 - 0.16 - abs(@m.xdut.xoutbuf.xmsp_1.msky130_fd_pr__nfet_01v8[vdsat])
     let cmfbtail = supply - v(xdut.xcmfb.tail) - abs(@m.xdut.xcmfb.xmt.msky130_fd_pr__pfet_01v8_lvt[vdsat])
     echo "margins code $code sense $sense: source $&source top $&top $&topb tail $&tail (pair $&tailb, lowest tail node $&lowest V) bottom $&bottom $&bottomb router $&router load $&load sink $&sink cmfb $&cmfbtail"
@@ -107,8 +120,8 @@ echo "margin_mv = $&margin_mv"
 alter vdifference dc = 0
 
 * TRIM CODES
-* Minimum gain at every code, at 27 C and 1.8 V for the trim search as a tester
-* would run it, and at the run's own temperature and supply for the range at the
+* Minimum gain at every code, at 27 C, 1.8 V and 0.45 V input common mode for the
+* trim search as a tester would run it, and at the run's own temperature and supply for the range at the
 * code that the search picks.
 echo "code search_db min_gain_db" > gain_codes.txt
 foreach code 0 1 2 3 4 5 6 7
@@ -123,6 +136,7 @@ foreach code 0 1 2 3 4 5 6 7
   alter vtrim0 dc = $&t0
   alter vdd dc = 1.8
   alter vddl dc = 1.8
+  alter vcommon dc = 0.45
   option temp=27
   ac lin 1 1e6 1e6
   let search = db(v(outp) - v(outn))
@@ -134,6 +148,7 @@ foreach code 0 1 2 3 4 5 6 7
   alter vtrim0 dc = $&t0
   alter vdd dc = $&supply
   alter vddl dc = $&supply
+  alter vcommon dc = $&commonmode
   option temp=$&runtemp
   ac lin 1 1e6 1e6
   let low_gain = db(v(outp) - v(outn))
