@@ -74,9 +74,9 @@ A 16:1 ratio made with nf gave an 18 % error, and an nf-built trim mirror up to
 30 %, because in the kit's models the threshold depends on the width that
 selects the bin. Every ratio that matters is now made of repeated unit
 instances, which give the same result with and without ngspice's HSPICE mode.
-The rule now holds in every cell: the follower current sources are 22 copies of
-the pbias diode, the output sinks 6 copies of the nbias diode, and nf only splits
-a single device into fingers.
+The follower current sources are now 22 copies of the pbias diode and the output
+sinks 6 copies of the nbias diode. The router's 15x mirrors are still built with
+nf, and wait for the router rework.
 
 Trim switches leaking
 ---------------------
@@ -198,7 +198,7 @@ isolated p-well tied to its tail, which removes the body effect (tail node 0.153
 V at the same condition). The wide replica in the spacing reference sits in an
 isolated p-well at its source too, so the spacing still tracks. The tails are
 32/0.5 um (V_dsat 0.078 V at 85 C). The gain bench now takes the tail margin over
-all twelve tails against each tail's own V_dsat plus 50 mV, as for the other
+all twelve tails against the tail device's V_dsat plus 50 mV, as for the other
 current sources, and prints the lowest tail node.
 
 Wider spacing after the p-well change
@@ -241,3 +241,22 @@ to dn) and 10 fF per drain at the top level for the run to the output followers,
 which stays when the core is extracted. The margin was then won in the circuit:
 R_D went from 34 to 26 um of res_high_po, trading about 1.5 dB of maximum gain
 for 20 % more bandwidth. The bw bench prints the drain capacitance (dp_cap_ff).
+
+Gain bench blind to the drawn core's devices
+--------------------------------------------
+
+The first whole run with the extracted core gave no gain figures at all, because
+the bench read the tail and load V_dsat from devices inside vga_core, and
+extraction renumbers them. The bench now reads both from copies of the tail and
+load devices in the deck, biased from the run's own tail current (six times it
+for the load), and reads only nets inside the core.
+
+Maximum gain lower on the extracted core at ss_cold
+---------------------------------------------------
+
+The extraction writes R_D as the kit's fixed-width res_high_po_1p41 device, where
+the schematic uses res_high_po with w=1.41. At ss_cold (high resistance) the
+maximum gain reads 18.97 dB extracted against 19.76 dB on the schematic, and at
+ff_hot 21.17 against 20.71 dB, so the two models spread differently over the
+resistor corners. LVS does not compare resistor bodies, so both pass. We keep the
+extracted figure as the signed-off one. It leaves 0.97 dB of margin at ss_cold.

@@ -6,9 +6,11 @@ specification and the plan. They worked concrete cases through it by hand and
 ran no simulation. The first draft drew five findings that changed the
 architecture (D1 to D5). The redesigned plan drew nine more (R1 to R9). A
 second reading of the plan against the specification added two cases (P1, P2).
-Each row gives the failing case, its severity, the fix in the design, the run
-that covers it and what that run shows now. Figures are from the schematic runs
-of the sign-off configuration named in the row.
+A review of the first build, which ran two single-corner simulations, found five
+more (B1 to B5) and a few lesser remarks, listed at the end. Each row gives the failing case, its severity, the fix in the design, the run
+that covers it and what that run shows now. Figures are from the runs of the
+sign-off configuration named in the row, with the other blocks as schematics.
+Where a row holds the drawn core, its figure says extracted.
 
 .. list-table::
    :header-rows: 1
@@ -114,5 +116,41 @@ of the sign-off configuration named in the row.
      - Matching only the centroids of the positive and negative offsets leaves 43 % of a linear gradient's tilt in the offset series (order +1 +3 +5 -11 -9 -7 -5 -3 -1 +7 +9 +11).
      - high
      - The layout script must also make the sum of (11 - 2k) times the centroid of pair k and its tail zero, and fail when either condition is missed.
-     - the layout script of vga_core, not written yet
-     - not built: listed in signoff/pending as layout_gradient
+     - make layout (vga.placement on the drawn cell) and its unit test with the P2 order
+     - met: both figures are 0.0000 um on the drawn core; the P2 order fails the test with 43.4 % of the sorted array's tilt
+   * - B1
+     - fs (fast PMOS, slow NMOS), 85 C, 1.62 V, input 0.40 V: the centre tail node falls to 0.13 V and headroom_margin reads -20.5 mV. The bench took tails 5 and 6 only.
+     - high
+     - Each pair in its own isolated p-well tied to its tail (no body effect), tails 32/0.5 um (V_dsat 0.078 V at 85 C). The margin is taken over all twelve tails against each tail's V_dsat plus 50 mV, which reads -87.5 mV for the old design at this condition. fs_hot is a corner of vga.toml.
+     - gain bench margin_mv at fs_hot, all conditions (row headroom_margin)
+     - met: tail node 0.155 V and tail margin 25 mV at fs_hot, 85 C, 1.62 V, 0.40 V (extracted core); headroom_margin 3.0 mV at worst (top mirror, sf_cold, 85 C, 1.62 V, 0.50 V). We won 24 mV on the pair side, not the 50 mV the plan asked for.
+   * - B2
+     - ss, 85 C, 1.62 V, res high: 73.5 MHz on the schematic, 60 MHz reached with about 77 fF more per drain node, and no estimate for the core-to-follower run.
+     - high
+     - Floorplan estimate on dp/dn before drawing (40 fF each, 12 fF between them), 10 fF per drain in the top cell that stays with the extracted core, R_D from 34 to 26 um for more bandwidth. The bw bench prints dp_cap_ff. Own row bandwidth_ends at both temperature and supply ends.
+     - bw at every corner and condition, extracted core (rows bandwidth, bandwidth_ends)
+     - met: 77.4 MHz at worst at the corners and 73.9 MHz over all conditions (ss_cold, 85 C, 1.98 V, extracted), dp_cap_ff 296 to 332 fF; maximum gain 18.97 dB at worst (ss_cold, extracted)
+   * - B3
+     - The trim code was picked at the run's own supply, and minimum gain moved about 0.8 dB between 1.62 and 1.98 V (1.10 dB below typical at fs, -40 C, 1.62 V).
+     - high
+     - Code picked at 27 C, 1.8 V and 0.45 V input common mode in both the trim and the gain bench. Bias devices and every copy of pbias and nbias at L = 2 um, which halves the supply step of minimum gain (0.74 to 0.47 dB at tt). Own row min_gain_trimmed_ends at both supply and temperature ends.
+     - trim at every corner, both supplies and both temperatures (rows min_gain_trimmed, min_gain_trimmed_ends)
+     - met: 0.936 dB at worst (fs_hot, -40 C, 1.62 V, code 4), inside the 1 dB limit with little to spare
+   * - B4
+     - The router pair switches within about +-100 mV: 10 % to 90 % of the dB range spans 198 mV at tt and the slope peaks near 76 dB/V.
+     - medium
+     - Not fixed in this build. The gain bench now prints control_span_mv and peak_slope_db_per_v, and the ends are flat within 0.02 dB over the last 20 mV.
+     - gain bench control_span_mv at every corner
+     - open: 194 mV at tt, 171 to 213 mV over the corners (extracted core), listed in signoff/pending as control_law
+   * - B5
+     - Range 12.66 dB at ss_cold and 12.33 dB at the fs crossing, under 0.7 dB of margin before extraction.
+     - medium
+     - The isolated p-wells sharpen the pair curves, and the spacing (R_S 15 units) was set to hold the top-mirror headroom at sf -40 C. The fs crossing is now a corner.
+     - gain bench range_db at every corner, extracted core (row gain_range)
+     - partly met: 12.84 dB at worst (ss_cold, trimmed code 3, extracted), 13.22 to 13.47 dB elsewhere; the 13 dB aim is missed at ss_cold, and the 15 dB stretch row is missed everywhere
+   * - L1
+     - Lesser remarks: vga_cmfb's cascode nets named vcp and vcn, a stale design note on lvt cascodes in the replica, current ratios built both from unit instances and from nf, parameters declared twice in function.sp, two wire estimates with one name.
+     - low
+     - Cascode nets renamed pcasc and ncasc; the replica note now says why the cascodes were removed; the follower sources, output sinks and CMFB bias copies are unit instances of their diodes (the router's 15x mirrors still use nf, with the router listed open); every wire estimate outside the router is cwire_ plus its net, unique in the design. function.sp was left as it is.
+     - reading the cells; pytest (the cmfb bench copy of the top cell)
+     - met except the router (mirrors built with nf, wire estimates cnd and cpd) and function.sp

@@ -31,6 +31,12 @@ stage drives the next.
 Each block is one hand-written SPICE subcircuit in `cells/`, and `cells/vga.spice`
 connects them.
 
+The gain core, vga_core, is the one block drawn. Its twelve pairs sit in isolated
+p-wells along the middle row, the tails below them and the PMOS loads and R_D
+above (plotted from the GDS that `make layout` writes, by `make layout-png`):
+
+![vga_core layout](doc/vga_core_layout.png)
+
 | Port | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
@@ -42,72 +48,57 @@ connects them.
 
 ## Results
 
-All figures below are schematic simulations from one whole `signoff run signoff/vga.toml`
-(six and a half minutes on 8 cores). The corners are tt (27 C, 1.8 V), ss_cold (ss,
--40 C, 1.62 V, high resistance) and ff_hot (ff, 85 C, 1.98 V, low resistance), and
-rows with conditions also sweep supply, temperature and input common mode at each
-corner. Nothing has been drawn or extracted yet, and the Verilog-A model is not
-built, so no figure here is extracted or from the model.
+The figures below come from two runs on the committed design. Rows of the gain
+bench (range, monotonic, output common mode, headroom) are from `signoff sim
+signoff/vga.toml gain` at all five corners and their conditions. Every other row is
+from a whole `signoff run signoff/vga.toml`. In both, vga_core is simulated from
+its Magic extraction (capacitance only) and every other block from its schematic,
+so the rows marked extracted hold the drawn core. Note that sign-off's table labels
+these rows "schematic", although the netlist it simulates holds the extracted core.
+No figure here is from the model, which is not built yet.
 
-| Row (bench) | Limit | tt | ss_cold | ff_hot | Worst over all conditions |
-|---|---|---|---|---|---|
-| Gain span of a 10 MHz tone from power-up (function) | >= 12 dB | 13.86 | 13.82 | 13.62 | 13.62 |
-| Gain range, code 4 or the trimmed code, the smaller (gain) | >= 12 dB | 13.90 | 12.66 | 13.65 | 12.66 (ss_cold) |
-| Maximum gain into a second stage (bw) | >= 18 dB | 21.83 | 20.65 | 22.72 | 20.65 |
-| -3 dB bandwidth at maximum gain (bw) | >= 60 MHz | 86.3 | 77.5 | 99.9 | 77.5 |
-| Gain monotonic in the control (gain, 5 mV steps) | 1 | 1 | 1 | 1 | 1 at all 24 conditions |
-| Output common mode error (gain) | <= 30 mV | | | | 3.4 mV |
-| HD3 at maximum gain, 8 mismatch samples (hd3) | <= -45 dBc | | | | -65.3 dBc (ss_cold) |
-| HD3 at minimum gain, 8 mismatch samples (hd3) | <= -45 dBc | | | | -63.1 dBc (ss_cold) |
-| Ripple at minimum gain over +-100 mV, after trim (trim, -40 and 85 C) | <= 1 dB | 0.081 | 0.163 | 0.092 | 0.163 |
-| Minimum gain after trim, distance from typical (trim) | <= 1 dB | 0.225 | 0.101 | 0.242 | 0.242 |
-| Minimum gain before trim, distance from typical (trim) | none | 0.225 | 1.146 | 1.148 | 1.148 |
-| Input-referred noise at 10 MHz, maximum gain (noise) | <= 12 nV/rtHz | 8.19 | 7.57 | 8.52 | 8.52 |
-| Supply power, larger of the two gain ends (power) | <= 4.5 mW | 3.68 | | | 3.68 |
-| CMFB phase margin (cmfb) | >= 60 deg | 81.7 | 89.4 | 76.6 | 76.6 |
-| Bias settling after a 1 us and a 1 ms ramp (startup) | <= 10 us | 0.48 | 0.91 | 0.25 | 0.91 |
-| Start-up branch current after settling (startup, own row) | <= 1 % | 0.093 | 0.0015 | 0.38 | 0.38 |
-| Smallest headroom margin (gain, own row) | >= 0 mV | 107 | 116 | 44 | 44 (ff_hot, 85 C, 1.98 V, 0.50 V) |
-| Gain against the model (model) | <= 0.5 dB | | | | not built |
+The corners are tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V, high resistance),
+ff_hot (ff, 85 C, 1.98 V, low resistance), and two process crossings of our own,
+fs_hot (fast PMOS, slow NMOS, 85 C, 1.62 V) and sf_cold (fast NMOS, slow PMOS,
+-40 C, 1.62 V). Rows with conditions also sweep supply, temperature and input
+common mode at each corner.
 
-The trim bench picks code 4 at tt, code 2 at ss_cold and code 6 at ff_hot from the
-27 C search. The gain bench reports the smaller of the code-4 range and the range at
-that code, which is why ss_cold reads 12.66 dB.
+| Row (bench) | Limit | tt | ss_cold | ff_hot | fs_hot | sf_cold | Worst over all conditions |
+|---|---|---|---|---|---|---|---|
+| Gain span of a 10 MHz tone from power-up (function) | >= 12 dB | 13.43 | 13.34 | 13.25 | 13.31 | 13.17 | 13.17 |
+| Gain range, extracted core (gain) | >= 12 dB | 13.47 | 12.84 | 13.29 | 13.36 | 13.22 | 12.84 (ss_cold, trimmed code 3) |
+| Maximum gain into a second stage, extracted core (bw) | >= 18 dB | 20.10 | 18.97 | 21.17 | 19.64 | 19.41 | 18.97 |
+| -3 dB bandwidth at maximum gain, extracted core (bw) | >= 60 MHz | 86.7 | 77.4 | 100.4 | 82.3 | 92.5 | 73.9 (ss_cold, 85 C, 1.98 V) |
+| Gain monotonic in the control (gain, 5 mV steps) | 1 | 1 | 1 | 1 | 1 | 1 | 1 at all 40 conditions |
+| Output common mode error (gain) | <= 30 mV | | | | | | 9.9 mV (fs_hot, -40 C, 1.62 V) |
+| HD3 at maximum gain, 8 mismatch samples (hd3) | <= -45 dBc | | | | | | -62.7 dBc (ss_cold) |
+| HD3 at minimum gain, 8 mismatch samples (hd3) | <= -45 dBc | | | | | | -59.7 dBc (ss_cold) |
+| Ripple at minimum gain over +-100 mV, after trim (trim, -40 and 85 C) | <= 1 dB | | | | | | 0.112 |
+| Ripple at minimum gain, code 4, 8 mismatch samples (ripple, tt) | <= 1 dB | | | | | | 0.540 |
+| Minimum gain after trim, distance from typical (trim, both temperature and supply ends) | <= 1 dB | | | | | | 0.936 (fs_hot, -40 C, 1.62 V) |
+| Input-referred noise at 10 MHz, maximum gain (noise) | <= 12 nV/rtHz | 8.28 | 7.66 | 8.55 | 9.43 | 7.21 | 9.43 |
+| Supply power at typical (power) | <= 4.5 mW | 3.79 | | | | | 3.79 |
+| CMFB phase margin (cmfb) | >= 60 deg | 83.5 | 95.1 | 76.7 | 104.6 | 93.2 | 76.7 |
+| Bias settling after a 1 us and a 1 ms ramp (startup) | <= 10 us | | | | | | 1.14 us (ss_cold) |
+| Start-up branch current after settling (startup, own row) | <= 1 % | | | | | | 0.41 % (ff_hot) |
+| Smallest headroom margin (gain, own row) | >= 0 mV | 106 | 113 | 34 | 59 | 59 | 3.0 (sf_cold, 85 C, 1.62 V, 0.50 V) |
+| Gain against the model (model) | <= 0.5 dB | | | | | | not built |
 
-Supply power at tt (power bench, schematic) is 2.48 mW at maximum gain and 3.68 mW
-at minimum gain, where the router and ladders carry I_L. The load stage, on its own
-supply, draws 3.04 mW at mid gain.
+The gain stretch row (15 dB) is missed at every corner (12.84 dB at worst), and both
+HD3 stretch rows (-55 dBc) are met. The trim search runs at 27 C, 1.8 V and 0.45 V
+input common mode at each process corner, and the range row takes the smaller of
+the code-4 range and the range at the picked code.
 
-Headroom margins (gain bench, schematic), in mV, the smallest of codes 0 and 7 with
-+-50 mV DC on each input at minimum gain, at the base condition of each corner and
-at the worst condition of the sweep:
+The core's own configuration, `signoff/vga_core.toml`, holds DRC, LVS and
+extraction of the drawn core and one row on it alone: the drain pole at maximum
+gain, which must stay at 100 MHz or above. The run of that configuration gave
+117.7, 109.1 and 134.1 MHz at tt, ss_cold and ff_hot (extracted), with 282.9,
+291.9 and 272.7 fF on each drain node.
 
-| Device | tt | ss_cold | ff_hot | Worst, where |
-|---|---|---|---|---|
-| follower current source | 321 | 123 | 456 | 77, ss_cold -40 C 1.62 V 0.50 V |
-| top mirror (router into t0) | 333 | 116 | 513 | 71, ss_cold -40 C 1.62 V 0.50 V |
-| centre pair tail | 152 | 226 | 104 | 56, ff_hot 85 C 1.62 V 0.40 V |
-| bottom mirror (router out of t11) | 476 | 698 | 296 | 240, ff_hot 85 C 1.62 V 0.40 V |
-| router pair diode | 417 | 532 | 298 | 242, ff_hot 85 C 1.62 V 0.40 V |
-| PMOS load | 353 | 129 | 557 | 128, ss_cold -40 C 1.62 V 0.50 V |
-| output follower sink | 107 | 163 | 44 | 44, ff_hot 85 C 1.98 V 0.50 V |
-| CMFB input pair tail | 625 | 359 | 843 | 359, ss_cold -40 C 1.62 V 0.40 V |
-
-The ten largest input-referred noise contributions at 10 MHz and maximum gain (noise
-bench, tt, schematic), in nV/rtHz, against a total of 8.19:
-
-| Instance | nV/rtHz |
-|---|---|
-| input follower, ladder A (xladdera.xmf) | 2.29 |
-| input follower, ladder B (xladderb.xmf) | 2.29 |
-| PMOS load, dn (xcore.xln) | 1.88 |
-| PMOS load, dp (xcore.xlp) | 1.88 |
-| follower current source, A (xladdera.xmc) | 1.83 |
-| follower current source, B (xladderb.xmc) | 1.83 |
-| source resistor, inn side (100 Ohm) | 1.29 |
-| source resistor, inp side (100 Ohm) | 1.29 |
-| outer pair device (xcore.xpa11) | 1.12 |
-| outer pair device (xcore.xpb0) | 1.12 |
+The control law is still the first build's: the 10 % to 90 % span of the gain range
+covers 194 mV of the control at tt, with a peak slope of 76 dB/V. This is listed
+in `signoff/pending`, as is a headroom miss at the passive crossing ss with low
+resistance and capacitance (top mirror 14 mV short at 85 C, 1.62 V, input 0.50 V).
 
 ## Running it
 
@@ -123,23 +114,36 @@ Run the unit tests of the measurement code:
 
     make test
 
+`make signoff` builds the core layout first (`make layout`, which needs Magic) and then
+runs both configurations; KLayout and Netgen serve the core's DRC and LVS.
+
 While designing, one bench at one corner runs with `make gain CORNER=ss_cold` (any
-bench name), and the block testbenches with `make blocks`.
+bench name), the block testbenches with `make blocks`, and the block testbenches at
+the process, passive and bias crossings with `make crossings`.
 
 ## Core layout
 
-vga_core is not drawn yet. It will be drawn by one Magic Tcl script from the kit's
-device generators, with each pair split into two halves about its own centroid and
-the tails in the same order as the pairs, with dummies at both ends. The script must
-compute and hold two conditions on the placement, and fail if either is missed:
+vga_core is drawn by `layout/vga_core.tcl`, one Magic script that places the kit's
+device generators and wires them with plain rectangles. `make layout` writes
+`build/layout/vga_core.mag` and `.gds`, and then checks the placement read back
+from the drawn cell. The core measures 91.5 by 37.1 um.
 
-- the centroid of the pairs with positive offsets equals that of the pairs with
+Each pair sits in its own isolated p-well, tied to its tail through a p-tap, inside
+one deep n-well that n-well walls split into twelve pockets. Within a pocket the
+A and B devices are split into halves placed A B B A about the pair's centre. The
+tails sit under their pairs on the substrate, with the tail master and dummies at
+the ends. The pairs are placed in the order 9 0 8 3 11 1 4 10 2 7 5 6, and the
+placement check (`python3 -m vga.placement`) computes two figures from the drawn
+positions and fails the build unless both are zero:
+
+- the centroid of the pairs with positive offsets less that of the pairs with
   negative offsets;
-- the sum over k of (11 - 2k) times the centroid of pair k and its tail is zero, so a
+- the sum over k of (11 - 2k) times the centroid of pair k and its tail, so a
   linear gradient along the array leaves no tilt in the offset series.
 
 The first condition alone does not cancel a gradient: the order +1 +3 +5 -11 -9 -7
--5 -3 -1 +7 +9 +11 meets it and keeps 43 % of the tilt of a sorted array.
+-5 -3 -1 +7 +9 +11 meets it and keeps 43 % of the tilt of a sorted array, and a
+unit test holds that case.
 
 ## Repository
 
@@ -149,6 +153,7 @@ The first condition alone does not cancel a gradient: the order +1 +3 +5 -11 -9 
 | `bench/` | ngspice decks, one per figure group, sharing `fixture.spice` (source, control, trim pins and the load stage) |
 | `bench/blocks/` | block testbenches used while designing |
 | `vga/` | measurement code: FFT, settling, tone sweep, -3 dB point, ripple, trim search |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | unit tests of the measurement code, and the planted faults |
+| `layout/` | the Magic script of vga_core and the script that plots it |
+| `signoff/` | the sign-off configurations (`vga.toml` of kind models, `vga_core.toml` of kind analog for the drawn core), the locked limits and the pending list |
+| `tests/` | unit tests of the measurement code and the placement check, their cases, and the planted faults |
 | `doc/` | design notes and the design review table |
