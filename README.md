@@ -114,6 +114,10 @@ Run the unit tests of the measurement code:
 
     make test
 
+`.ci/run` (unit tests, layout, both sign-off runs) took 47 minutes on 8 cores on a clean
+clone, over the 30 minutes that CI aims at. The gain, trim and hd3 benches at five
+corners take most of it.
+
 `make signoff` builds the core layout first (`make layout`, which needs Magic) and then
 runs both configurations; KLayout and Netgen serve the core's DRC and LVS.
 
