@@ -159,5 +159,5 @@ unit test holds that case.
 | `vga/` | measurement code: FFT, settling, tone sweep, -3 dB point, ripple, trim search |
 | `layout/` | the Magic script of vga_core and the script that plots it |
 | `signoff/` | the sign-off configurations (`vga.toml` of kind models, `vga_core.toml` of kind analog for the drawn core), the locked limits and the pending list |
-| `tests/` | unit tests of the measurement code and the placement check, their cases, and the planted faults |
+| `tests/` | unit tests of the measurement code and the placement check (which writes its small test cells itself), and the planted faults |
 | `doc/` | design notes and the design review table |
