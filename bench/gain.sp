@@ -101,9 +101,9 @@ foreach code 0 7
         let lowest = v(xdut.xcore.tail$k)
       end
     end
-    let bottom = v(xdut.ta11) - 0.05 - abs(@m.xdut.xrouter.xmla.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-    let bottomb = v(xdut.tb11) - 0.05 - abs(@m.xdut.xrouter.xmlb.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-    let router = v(vcp) + abs(@m.xdut.xrouter.xmp.msky130_fd_pr__pfet_01v8_lvt[vth]) - v(xdut.xrouter.ngate)
+    let bottom = v(xdut.ta11) - 0.05 - abs(@m.xdut.xrouter.xmla_1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+    let bottomb = v(xdut.tb11) - 0.05 - abs(@m.xdut.xrouter.xmlb_1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+    let router = v(vcp) + abs(@m.xdut.xrouter.xmp_2.msky130_fd_pr__pfet_01v8_lvt[vth]) - v(xdut.xrouter.ngate)
     let load = supply - (v(xdut.dp) + v(xdut.dn))/2 - 0.19 - abs(@m.xloadcopy.msky130_fd_pr__pfet_01v8[vdsat])
     let sink = (v(outp) + v(outn))/2 - 0.16 - abs(@m.xdut.xoutbuf.xmsp_1.msky130_fd_pr__nfet_01v8[vdsat])
     let cmfbtail = supply - v(xdut.xcmfb.tail) - abs(@m.xdut.xcmfb.xmt.msky130_fd_pr__pfet_01v8_lvt[vdsat])

@@ -260,3 +260,27 @@ maximum gain reads 18.97 dB extracted against 19.76 dB on the schematic, and at
 ff_hot 21.17 against 20.71 dB, so the two models spread differently over the
 resistor corners. LVS does not compare resistor bodies, so both pass. We keep the
 extracted figure as the signed-off one. It leaves 0.97 dB of margin at ss_cold.
+
+Control law too steep
+---------------------
+
+The first router switched its whole tail within about +-100 mV of the control,
+so 10 % to 90 % of the dB range spanned 194 mV at tt and the slope peaked near
+77 dB/V. An AGC loop around it would see its loop gain vary about fifty times.
+
+Attempt 1 degenerates the control pair. Each side is sixteen pfet_01v8_lvt
+25/1 um units over 12.3 kOhm of res_high_po, one unit of each side feeding a
+sense diode. The vcn sense current, less a fifth of the vcp sense current, is
+taken out of the output diode, so I_L is clipped exactly at both ends rather than
+fading out along the tanh tails. The mirrors are now unit instances. Run:
+`signoff sim signoff/vga.toml gain --corner tt`, extracted core.
+
+- control_span_mv 280 at tt (238 at -40 C, 320 at 85 C), peak slope 50 dB/V
+  (was 77), the change over the last 20 mV under 0.01 dB at both ends.
+- Range and maximum gain moved by less than 0.07 dB.
+
+The span can't reach 400 mV with this scheme. The law's width is I_S times the
+degeneration, and I_S follows the replica's dV_GS, which grows 16 % from 27 to
+85 C. The dB law needs about 560 mV of linear I_L for a 400 mV span, so the ends
+would no longer be reached at +-300 mV when hot. With exact clipping the ceiling
+is near 345 mV at tt.

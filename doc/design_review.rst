@@ -139,9 +139,9 @@ Where a row holds the drawn core, its figure says extracted.
    * - B4
      - The router pair switches within about +-100 mV: 10 % to 90 % of the dB range spans 198 mV at tt and the slope peaks near 76 dB/V.
      - medium
-     - Not fixed in this build. The gain bench now prints control_span_mv and peak_slope_db_per_v, and the ends are flat within 0.02 dB over the last 20 mV.
+     - Router pair degenerated (16 lvt units a side over 12.3 kOhm), with a sense subtraction that clips I_L exactly at both ends. The gain bench prints control_span_mv, peak_slope_db_per_v and the change over the last 20 mV at each end.
      - gain bench control_span_mv at every corner
-     - open: 194 mV at tt, 171 to 213 mV over the corners (extracted core), listed in signoff/pending as control_law
+     - open: 280 mV at tt (238 to 320 mV over the temperature ends, extracted core, signoff sim gain at tt), ends flat within 0.01 dB; listed in signoff/pending as control_law
    * - B5
      - Range 12.66 dB at ss_cold and 12.33 dB at the fs crossing, under 0.7 dB of margin before extraction.
      - medium
@@ -151,6 +151,6 @@ Where a row holds the drawn core, its figure says extracted.
    * - L1
      - Lesser remarks: vga_cmfb's cascode nets named vcp and vcn, a stale design note on lvt cascodes in the replica, current ratios built both from unit instances and from nf, parameters declared twice in function.sp, two wire estimates with one name.
      - low
-     - Cascode nets renamed pcasc and ncasc; the replica note now says why the cascodes were removed; the follower sources, output sinks and CMFB bias copies are unit instances of their diodes (the router's 15x mirrors still use nf, with the router listed open); every wire estimate outside the router is cwire_ plus its net, unique in the design. function.sp was left as it is.
+     - Cascode nets renamed pcasc and ncasc; the replica note now says why the cascodes were removed; the follower sources, output sinks and CMFB bias copies are unit instances of their diodes and so are the router's mirrors; every wire estimate outside the router is cwire_ plus its net, unique in the design. function.sp was left as it is.
      - reading the cells; pytest (the cmfb bench copy of the top cell)
-     - met except the router (mirrors built with nf, wire estimates cnd and cpd) and function.sp
+     - met except function.sp

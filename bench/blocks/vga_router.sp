@@ -59,19 +59,31 @@ foreach cm 0.45 0.30 0.55
   let mismatch_a_pct = 100*(top_a[0] - bot_a[0])/il[0]
   let mismatch_b_pct = 100*(top_b[0] - bot_b[0])/il[0]
   let step = il[1,last] - il[0,last-1]
-  let monotonic = vecmax(step) le 0
+* Steps under 1e-4 of full scale are allowed, because the clipped ends are flat only to about 10 nA.
+  let monotonic = vecmax(step) le 1e-4*il[0]
   print il_min_gain_ua il_max_gain_ua il_ratio residual_pct mismatch_a_pct mismatch_b_pct monotonic
+  let vc_mv = 1000*(v(vcp) - v(vcn))
+  let il_ua = 1e6*il
+  let row = 0
+  echo "vc_mv il_ua"
+  while row le last
+    let vc_row = vc_mv[row]
+    let il_row = il_ua[row]
+    echo "$&vc_row $&il_row"
+    let row = row + 10
+  end
 
-* PAIR RESIDUAL AND SATURATION
+* CUT-OFF AND SATURATION
   alter @vd[dc] = 0.3
   op
-  let pair_residual_p_pct = 100*@m.xdut.xmp.msky130_fd_pr__pfet_01v8_lvt[id]/is_tail
-  print pair_residual_p_pct
+  let diode_top_pct = 100*@m.xdut.xmd.msky130_fd_pr__nfet_01v8_lvt[id]/is_tail
+  print diode_top_pct
   alter @vd[dc] = -0.3
   op
-  let pair_residual_n_pct = 100*@m.xdut.xmn.msky130_fd_pr__pfet_01v8_lvt[id]/is_tail
-  let margin_pair = (v(rs) - v(xdut.ngate)) - abs(@m.xdut.xmp.msky130_fd_pr__pfet_01v8_lvt[vdsat]) - 0.05
-  print pair_residual_n_pct margin_pair
+  let diode_bottom_pct = 100*@m.xdut.xmd.msky130_fd_pr__nfet_01v8_lvt[id]/is_tail
+  let sense_off_na = 1e9*@m.xdut.xmns_1.msky130_fd_pr__nfet_01v8_lvt[id]
+  let margin_pair = (v(xdut.sp) - v(xdut.ngate)) - abs(@m.xdut.xmp_2.msky130_fd_pr__pfet_01v8_lvt[vdsat]) - 0.05
+  print diode_bottom_pct sense_off_na margin_pair
 
 * MIRROR HEADROOM
   let i_top_nominal = i(vha)
@@ -82,7 +94,7 @@ foreach cm 0.45 0.30 0.55
   alter @vla[dc] = v_bottom_worst
   op
   let vdsat_top = abs(@m.xdut.xmha.msky130_fd_pr__pfet_01v8[vdsat])
-  let vdsat_bottom = @m.xdut.xmla.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let vdsat_bottom = @m.xdut.xmla_1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
   let margin_top = (vsup - v_top_worst - 0.05) - (vdsat_top + 0.05)
   let margin_bottom = (v_bottom_worst - 0.05) - (vdsat_bottom + 0.05)
   let droop_top_pct = 100*(1 - i(vha)/$top_nominal)

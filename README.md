@@ -95,8 +95,8 @@ gain, which must stay at 100 MHz or above. The run of that configuration gave
 117.7, 109.1 and 134.1 MHz at tt, ss_cold and ff_hot (extracted), with 282.9,
 291.9 and 272.7 fF on each drain node.
 
-The control law is still the first build's: the 10 % to 90 % span of the gain range
-covers 194 mV of the control at tt, with a peak slope of 76 dB/V. This is listed
+The control law comes from a degenerated router pair: the 10 % to 90 % span of the gain range
+covers 280 mV of the control at tt (gain bench, extracted core), with a peak slope of 50 dB/V, short of the 400 mV aimed at. This is listed
 in `signoff/pending`, as is a headroom miss at the passive crossing ss with low
 resistance and capacitance (top mirror 14 mV short at 85 C, 1.62 V, input 0.50 V).
 
