@@ -1,7 +1,7 @@
 CONFIG := signoff/vga.toml
 CORNER ?= tt
 PYTHON ?= python3
-BENCHES := function gain bw hd3 trim noise power cmfb startup
+BENCHES := function gain bw hd3 ripple trim noise power cmfb startup model
 BLOCKS := vga_bias vga_spacing vga_router vga_ladder vga_outbuf vga_cmfb
 PDK_ROOT ?= /opt/pdk
 
@@ -37,6 +37,14 @@ blocks:
 .PHONY: crossings
 crossings:
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON) bench/blocks/crossings.py
+
+# HD3 map from the model fitted at tt, written to doc/
+.PHONY: hd3-map
+hd3-map: setup
+	signoff sim $(CONFIG) model --corner tt
+	mkdir -p build/hd3map
+	cp build/signoff/vga.sim.model/spec/model/tt/command.log build/hd3map/model_tt.log
+	$(PYTHON) -m vga.hd3map build/hd3map/model_tt.log
 
 clean:
 	rm -rf build spec

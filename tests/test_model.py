@@ -130,3 +130,37 @@ def test_garbled_block_file_fails(tmp_path):
     path.write_text("time vd difference\n0 -0.5 -2.5e-4\n1e-6 -0.49 nonsense\n")
     with pytest.raises(MeasureError):
         model.measure.read_table(path, ["time", "vd", "difference"])
+
+
+# HD3 MAP
+
+def test_map_reads_fitted_parameters(tmp_path):
+    from vga import hd3map
+    path = tmp_path / "command.log"
+    path.write_text("parameter r_unit = 200.2\nparameter i_tail = 2.04e-05\nvc -300 mV: transistors 6.6 dB\n")
+    assert hd3map.read_parameters(path) == {"r_unit": 200.2, "i_tail": 2.04e-05}
+
+
+def test_map_without_a_model_run_fails(tmp_path):
+    from vga import hd3map
+    with pytest.raises(MeasureError):
+        hd3map.read_parameters(tmp_path / "missing.log")
+    empty = tmp_path / "empty.log"
+    empty.write_text("gain_err_db = 0.1\n")
+    with pytest.raises(MeasureError):
+        hd3map.read_parameters(empty)
+    garbled = tmp_path / "garbled.log"
+    garbled.write_text("parameter r_unit = 2oo\n")
+    with pytest.raises(MeasureError):
+        hd3map.read_parameters(garbled)
+
+
+def test_map_point_from_known_tone(tmp_path):
+    from vga import hd3map
+    time = np.linspace(0, 600e-9, 3001)
+    vout = 0.08 * np.sin(2 * np.pi * 10e6 * time) + 0.08 * 10 ** (-60 / 20) * np.sin(2 * np.pi * 30e6 * time)
+    np.savetxt(tmp_path / "hd3_0_160.txt", np.column_stack([time, vout]), header="time vout", comments="")
+    result = hd3map.point(tmp_path, 0, 160)
+    assert float(result["hd3_dbc"]) == pytest.approx(-60, abs=0.2)
+    assert float(result["output_mvpp"]) == pytest.approx(160, rel=0.01)
+    assert hd3map.point(tmp_path, 0, 80)["status"].startswith("failed")
