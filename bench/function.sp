@@ -2,7 +2,6 @@ function: 10 MHz tone from power-up, control stepped from maximum to minimum gai
 .include ../cells/vga.spice
 .include fixture.spice
 .option num_threads=1
-.param vc=0.3 vc_after=-0.3 step_at=4u
 
 * SUPPLY RAMP AND CONTROL STEP
 vdd vdd 0 pwl(0 0 1u {vdd})
@@ -12,6 +11,9 @@ vsign sign 0 dc 0.45 sin(0.45 -5m 10meg)
 
 .control
 set num_threads=1
+alterparam vc_after = -0.3
+alterparam step_at = 4u
+reset
 tran 1n 6u 0 1n uic
 let vout = v(outp) - v(outn)
 meas tran swing_max_gain pp vout from=3.5u to=4u
