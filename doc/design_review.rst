@@ -151,6 +151,6 @@ Where a row holds the drawn core, its figure says extracted.
    * - L1
      - Lesser remarks: vga_cmfb's cascode nets named vcp and vcn, a stale design note on lvt cascodes in the replica, current ratios built both from unit instances and from nf, parameters declared twice in function.sp, two wire estimates with one name.
      - low
-     - Cascode nets renamed pcasc and ncasc; the replica note now says why the cascodes were removed; the follower sources, output sinks and CMFB bias copies are unit instances of their diodes and so are the router's mirrors; every wire estimate outside the router is cwire_ plus its net, unique in the design. function.sp sets its control step with alterparam instead of declaring the fixture's parameters again.
+     - Cascode nets renamed pcasc and ncasc; the replica note now says why the cascodes were removed; the follower sources, output sinks and CMFB bias copies are unit instances of their diodes and so are the router's mirrors; every wire estimate is cwire_ plus its net, unique in the design. function.sp sets its control step with alterparam instead of declaring the fixture's parameters again.
      - reading the cells; pytest (the cmfb bench copy of the top cell)
      - met
