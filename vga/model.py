@@ -405,6 +405,8 @@ def main():
     for (vc, gain), (_, fitted) in zip(transistors, model):
         print(f"vc {1000 * vc:+.0f} mV: transistors {gain:.3f} dB, model {fitted:.3f} dB")
     print(f"gain_err_db = {max(abs(gain - fitted) for (_, gain), (_, fitted) in zip(transistors, model)):.6g}")
+    print(f"model_max_gain_db = {model[-1][1]:.6g}")
+    print(f"model_range_db = {model[-1][1] - model[0][1]:.6g}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"ngspice CPU time (seconds) {used.ru_utime + used.ru_stime:.1f}")
     return 0
