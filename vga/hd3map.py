@@ -135,12 +135,35 @@ def plot(rows, path):
     figure.savefig(path)
 
 
+def plot_ends(rows, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    for vc_mv, label in ((max(CONTROLS_MV), "maximum gain"), (min(CONTROLS_MV), "minimum gain")):
+        points = [(float(row["output_mvpp"]), float(row["hd3_dbc"])) for row in rows
+                  if row["vc_mv"] == vc_mv and row["status"] == "ok"]
+        if points:
+            level, hd3 = zip(*sorted(points))
+            axes.plot(level, hd3, marker="o", label=f"{label} (vc {vc_mv:+d} mV)")
+    axes.axhline(-45, color="k", linestyle="--", linewidth=0.8)
+    axes.set_xlabel("differential output (mVpp)")
+    axes.set_ylabel("HD3 at 10 MHz (dBc)")
+    axes.set_title("HD3 at both gain ends, model at tt, no mismatch", fontsize=9)
+    axes.legend(fontsize=8)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m vga.hd3map")
     parser.add_argument("run", help="command.log of a model bench run at tt")
     parser.add_argument("--folder", default="build/hd3map")
     parser.add_argument("--csv", default="doc/hd3_map.csv")
     parser.add_argument("--png", default="doc/hd3_map.png")
+    parser.add_argument("--ends-png", default="doc/hd3_ends.png")
     options = parser.parse_args(arguments)
     try:
         parameters = read_parameters(options.run)
@@ -150,6 +173,7 @@ def main(arguments=None):
         return 1
     write_csv(rows, options.csv, options.run)
     plot(rows, options.png)
+    plot_ends(rows, options.ends_png)
     failed = sum(row["status"] != "ok" for row in rows)
     print(f"{len(rows)} points, {failed} failed; worst HD3 "
           f"{max(float(row['hd3_dbc']) for row in rows if row['status'] == 'ok'):.1f} dBc")
