@@ -29,6 +29,16 @@ alter idrainn ac = -1
 ac lin 1 10e6 10e6
 let dp_cap_ff = 1e15*imag(1/v(xdut.dp))/(2*pi*10e6)
 echo "dp_cap_ff = $&dp_cap_ff"
+
+* RESPONSE AT MINIMUM GAIN
+alter idrainp ac = 0
+alter idrainn ac = 0
+alter vsigp ac = 0.5
+alter vsign ac = -0.5
+alter vcontrol dc = -0.3
+ac dec 40 1e6 2e9
+let gain_db = db(v(outp) - v(outn))
+wrdata bw_min_response.txt gain_db
 rusage everything
 .endc
 .end

@@ -61,6 +61,8 @@ def bw(folder):
     response = measure.read_table(folder / "bw_response.txt", ["frequency", "gain_db"])
     _say("max_gain_db", response["gain_db"][0])
     _say("bw_mhz", measure.f3db(response["frequency"], response["gain_db"]) / 1e6)
+    low = measure.read_table(folder / "bw_min_response.txt", ["frequency", "gain_db"])
+    _say("min_gain_bw_mhz", measure.f3db(low["frequency"], low["gain_db"]) / 1e6)
 
 
 def hd3(folder):
