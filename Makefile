@@ -55,3 +55,31 @@ layout:
 layout-png:
 	@test -s build/layout/vga_core.gds || { echo "no build/layout/vga_core.gds: run make layout first"; exit 1; }
 	$${PYTHON_EXE:-python3} layout/plot_layout.py build/layout/vga_core.gds doc/vga_core_layout.png
+
+# DATASHEET
+# Every run keeps its own --out folder, because signoff sim empties its folder
+# first. The gain runs take the corner's own temperature and supply and the
+# deck's 0.45 V input, one run each, where the bench's rows would sweep eight.
+.PHONY: datasheet-plots trim-report
+SIM_JOBS ?= 3
+SHEET_GAIN_CORNERS := tt ss_cold ff_hot
+TRIM_CORNERS := tt,ss_cold,ff_hot,fs_hot,sf_cold
+TRIM_ENDS := --at temp=-40,85 --at vdd=1.62,1.98
+SHEET_RUNS := build/signoff/vga.sim
+
+# Trim runs at every process corner and both ends, then doc/trim_report.md and its plot
+trim-report: setup layout
+	signoff sim $(CONFIG) trim -j $(SIM_JOBS) --corner $(TRIM_CORNERS) $(TRIM_ENDS) --out $(SHEET_RUNS).trim
+	$(PYTHON) -m vga.sheet trim $(SHEET_RUNS).trim
+
+# Datasheet plots in doc/, one signoff sim at a time
+datasheet-plots: trim-report
+	for corner in $(SHEET_GAIN_CORNERS); do \
+	  own=$$($(PYTHON) -m vga.sheet at $$corner) && \
+	  signoff sim $(CONFIG) gain -j 1 --corner $$corner $$own --at vicm=0.45 --out $(SHEET_RUNS).gain.$$corner || exit 1; \
+	done
+	own=$$($(PYTHON) -m vga.sheet at tt) && signoff sim $(CONFIG) bw -j 1 --corner tt $$own --out $(SHEET_RUNS).bw
+	signoff sim $(CONFIG) noise -j 1 --corner tt --out $(SHEET_RUNS).noise
+	$(PYTHON) -m vga.sheet gain $(addprefix $(SHEET_RUNS).gain.,$(SHEET_GAIN_CORNERS))
+	$(PYTHON) -m vga.sheet bw $(SHEET_RUNS).bw
+	$(PYTHON) -m vga.sheet noise $(SHEET_RUNS).noise

@@ -121,6 +121,13 @@ corners take most of it.
 `make signoff` builds the core layout first (`make layout`, which needs Magic) and then
 runs both configurations; KLayout and Netgen serve the core's DRC and LVS.
 
+The datasheet plots come from `make datasheet-plots`. It runs the gain bench at tt,
+ss_cold and ff_hot, the bw and noise benches at tt and the trim bench at all five
+corners, one `signoff sim` at a time, and then `python3 -m vga.sheet` writes the PNG
+files in `doc/` from those runs. `make trim-report` runs the trim part alone and writes
+`doc/trim_report.md` with its plot. Every plot names the runs it was read from, and
+the script stops with an error when a run's file is missing or garbled.
+
 While designing, one bench at one corner runs with `make gain CORNER=ss_cold` (any
 bench name), the block testbenches with `make blocks`, and the block testbenches at
 the process, passive and bias crossings with `make crossings`.
@@ -156,8 +163,8 @@ unit test holds that case.
 | `cells/` | one subcircuit per block, and the top cell |
 | `bench/` | ngspice decks, one per figure group, sharing `fixture.spice` (source, control, trim pins and the load stage) |
 | `bench/blocks/` | block testbenches used while designing |
-| `vga/` | measurement code: FFT, settling, tone sweep, -3 dB point, ripple, trim search |
+| `vga/` | measurement code: FFT, settling, tone sweep, -3 dB point, ripple, trim search, and the datasheet plots (`sheet.py`) |
 | `layout/` | the Magic script of vga_core and the script that plots it |
 | `signoff/` | the sign-off configurations (`vga.toml` of kind models, `vga_core.toml` of kind analog for the drawn core), the locked limits and the pending list |
 | `tests/` | unit tests of the measurement code and the placement check (which writes its small test cells itself), and the planted faults |
-| `doc/` | design notes and the design review table |
+| `doc/` | design notes, the design review table, and the generated plots and trim report |
