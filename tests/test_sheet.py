@@ -184,3 +184,14 @@ def test_trim_ends_must_be_complete(tmp_path):
     _trim_runs(tmp_path, skip=("ss_cold", -40, 1.98))
     with pytest.raises(SheetError):
         sheet.trim_table(sheet.find_runs(tmp_path, "trim", KNOWN))
+
+
+def test_deck_parameter_takes_the_last_definition(tmp_path):
+    folder = _write_run(tmp_path, "tt", 27, 1.8, deck="run.sp")
+    with open(folder / "run.sp", "a") as deck:
+        deck.write(".param vicm=0.5\n.param vc=0.3 stairs_start=1 b2=1 b1=0 b0=1\n.param vicm=0.45 tone=0\n")
+    run = sheet.read_run(folder, "gain", KNOWN)
+    assert sheet.deck_parameter(run, "vicm") == 0.45
+    assert [sheet.deck_parameter(run, bit) for bit in ("b2", "b1", "b0")] == [1, 0, 1]
+    with pytest.raises(SheetError):
+        sheet.deck_parameter(run, "b3")

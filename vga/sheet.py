@@ -46,7 +46,7 @@ def corners(path=CONFIG):
     return {corner["name"]: corner for corner in _config(path)["corner"]}
 
 
-def row_limit(name, path=CONFIG):
+def spec_row(name, path=CONFIG):
     for row in _config(path)["spec"]:
         if row["name"] == name:
             return row
@@ -120,6 +120,16 @@ def single_run(output, bench, known):
         names = " ".join(run.folder.name for run in runs)
         raise SheetError(f"{output}: one {bench} run expected, found {len(runs)} ({names})")
     return runs[0]
+
+
+def deck_parameter(run, name):
+    """A .param value of the run's deck, the last definition of the name."""
+    deck = run.folder / "run.sp"
+    try:
+        text = deck.read_text()
+    except OSError as error:
+        raise SheetError(f"{deck}: {error.strerror}") from error
+    return _last_value(text, rf"^\.param\b.*?\b{re.escape(name)}\s*=\s*([^\s{{}}]+)", deck)
 
 
 def own_conditions(run, known):
@@ -205,15 +215,20 @@ def plot_gain(outputs, path):
     for run in runs:
         own_conditions(run, known)
     figure, (gain_axes, slope_axes) = _figure(2)
+    codes = set()
     for run in runs:
         control, gain = gain_law(run.folder)
         middle, slope = slope_db_per_v(control, gain)
-        common_mode = _last_value((run.folder / "run.sp").read_text(), r"^\.param\s+vicm\s*=\s*(\S+)", run.folder)
+        common_mode = deck_parameter(run, "vicm")
+        codes.add(int(sum(weight * deck_parameter(run, bit) for weight, bit in ((4, "b2"), (2, "b1"), (1, "b0")))))
         label = f"{run.corner} ({run.conditions()}, input {common_mode:g} V)"
         line, = gain_axes.plot(1000 * control, gain, label=label)
         slope_axes.plot(1000 * middle, slope, color=line.get_color())
+    if len(codes) != 1:
+        raise SheetError(f"gain runs at trim codes {sorted(codes)}")
     gain_axes.set_ylabel("gain (dB)")
-    gain_axes.set_title(f"Gain against control, {post.SWEEP_TONE / 1e6:g} MHz tone", fontsize=10)
+    gain_axes.set_title(f"Gain against control, {post.SWEEP_TONE / 1e6:g} MHz tone, trim code {codes.pop()}",
+                        fontsize=10)
     gain_axes.legend(fontsize=7)
     slope_axes.set_ylabel("slope (dB/V)")
     slope_axes.set_xlabel("control vcp - vcn (mV)")
@@ -328,11 +343,11 @@ def _trim_runs(output):
     known = corners()
     runs = find_runs(output, "trim", known)
     order = list(known)
-    return sorted(runs, key=lambda run: order.index(run.corner)), known
+    return sorted(runs, key=lambda run: order.index(run.corner))
 
 
 def write_trim_report(output, path):
-    runs, _ = _trim_runs(output)
+    runs = _trim_runs(output)
     table, ends, target = trim_table(runs)
     cores = sorted({run.core for run in runs})
     heading = " | ".join(f"{temp:g} C, {vdd:g} V" for temp, vdd in ends)
@@ -343,7 +358,7 @@ def write_trim_report(output, path):
         "",
         f"The trim code of each process corner is picked at {trim.SEARCH_TEMP} C and {trim.SEARCH_VDD} V, "
         "as the code whose minimum gain lies nearest the target (the typical minimum gain, tt at code 4). "
-        "We then measure the minimum gain at code 4 and at the picked code at both temperature ends "
+        "The minimum gain is then simulated at code 4 and at the picked code at both temperature ends "
         "and both supply ends.",
         "",
         "Each cell gives the minimum gain in dB at code 4, then at the picked code.",
@@ -367,9 +382,9 @@ def write_trim_report(output, path):
 
 
 def plot_trim(output, path):
-    runs, _ = _trim_runs(output)
+    runs = _trim_runs(output)
     table, ends, target = trim_table(runs)
-    limit = row_limit(TRIM_LIMIT_ROW)["max"]
+    limit = spec_row(TRIM_LIMIT_ROW)["max"]
     figure, (axes,) = _figure()
     names = list(table)
     spread = 0.6 / len(ends)
@@ -392,7 +407,7 @@ def plot_trim(output, path):
     cores = sorted({run.core for run in runs})
     footnote = (f"trim bench at {', '.join(names)}, {' and '.join(cores)} vga_core, "
                 f"code picked at {trim.SEARCH_TEMP} C and {trim.SEARCH_VDD} V; "
-                f"shaded band +-{limit:g} dB about the target ({TRIM_LIMIT_ROW})")
+                f"shaded band within {limit:g} dB of the target, the specification's limit")
     _finish(figure, footnote, path)
 
 
