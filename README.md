@@ -127,6 +127,8 @@ corners, one `signoff sim` at a time, and then `python3 -m vga.sheet` writes the
 files in `doc/` from those runs. `make trim-report` runs the trim part alone and writes
 `doc/trim_report.md` with its plot. Every plot names the runs it was read from, and
 the script stops with an error when a run's file is missing or garbled.
+`make datasheet-plots` took 23 minutes on 8 shared cores, 17 of them in the 20 trim
+runs (three at a time) and 6 in the three gain runs.
 
 While designing, one bench at one corner runs with `make gain CORNER=ss_cold` (any
 bench name), the block testbenches with `make blocks`, and the block testbenches at
