@@ -284,3 +284,114 @@ degeneration, and I_S follows the replica's dV_GS, which grows 16 % from 27 to
 85 C. The dB law needs about 560 mV of linear I_L for a 400 mV span, so the ends
 would no longer be reached at +-300 mV when hot. With exact clipping the ceiling
 is near 345 mV at tt.
+
+Attempt 2 shapes the law toward linear in dB. Near full scale the gain in dB
+hardly moves with I_L, so a law that is linear in I_L spends the control between
+90 % and 100 % of the range on a large part of I_L. Two of the fifteen output
+units of each side now feed a second node, nshape, which the cut-off current
+drains twelve times, against nineteen for ngate. Its current is turned around
+into ngate 1:1, so I_L rises steeply over the first fifth of the law from the
+minimum-gain end. The cut-off now subtracts a quarter of the vcp sense current
+rather than a fifth, which moves the full-scale end toward the steeper middle of
+the pair's characteristic, and the degeneration grows to six units (14.8 kOhm).
+The turnaround devices are L=4, because at L=1 their drain voltages differ
+enough to raise full scale by 3 %. Runs: `signoff sim signoff/vga.toml gain
+--corner tt` and `--corner fs_hot`, all eight conditions and the default,
+extracted core.
+
+- control_span_mv 328.5 at tt (277 to 278 at -40 C, 375 to 376 at 85 C), peak
+  slope 37.5 dB/V, end changes 0.0006 and 0.002 dB.
+- fs_hot: 385 to 388 mV at 85 C and 281 mV at -40 C. The worst end change is
+  0.071 dB, at the maximum-gain end at 85 C and 1.62 V.
+- range_db 13.51 at tt (13.45 before), 13.11 to 13.77 at fs_hot.
+- margin_mv unchanged at tt (106.5 mV). The router's own terms stay above
+  160 mV, and the smallest terms are the tails and the output sinks.
+
+The span still follows I_S, so hot corners approach the ends. The law can't be
+widened further without losing the maximum-gain end at fs_hot.
+
+Attempt 3 makes the law's width independent of I_S. The degenerated pair now
+runs from a tail of its own, the V_GS of xmv1 over 20 units of res_high_po,
+closed by a source follower and started by a resistor from vdd. At 2/0.5 um and
+about 14 uA that V_GS moves by less than 3 % from -40 to 85 C, and the width is
+this tail times the degeneration, so it no longer grows with temperature. The
+clipped law current I1 and its complement I2 (the cut-off current, copied into a
+second node) drive the gates of a pair in weak inversion whose tail is I_S. That
+pair shares I_S as I1 shares I1 + I2, so full scale stays 15 I_S and the ends
+stay exact, because one of I1 and I2 is zero at each end. The shaping branch of
+attempt 2 is kept. The degeneration is nine units (22.1 kOhm), the cut-off
+subtracts a third, and the law diode is four 4/1 um units, which holds nlaw low
+enough for the pair's margin at a 0.30 V control common mode. The sixteenth
+unit of the transfer pair has a diode of its own, because with its drain at vss
+it took enough extra current to lower full scale by 1 % and the range by
+0.09 dB. Runs: `signoff sim signoff/vga.toml gain` at all five corners, all eight
+conditions and the default, extracted core.
+
+- control_span_mv 339.4 at tt (337 to 352 mV over its eight conditions), peak
+  slope 37.8 dB/V, end changes 0.0008 and 0.006 dB.
+- Over the corners and conditions the span stays between 313 and 373 mV, lowest
+  at sf_cold (-40 C, 1.62 V), highest at fs_hot (1.98 V). Supply moves it about
+  5 % and temperature about 3 %.
+- The largest end changes are 0.058 dB at the minimum-gain end (fs_hot, 85 C,
+  1.98 V) and 0.057 dB at the maximum-gain end (fs_hot, 85 C, 1.62 V).
+- range_db 13.47 at tt (13.45 before) and 12.85 dB at worst (ss_cold, 85 C,
+  1.62 V), against 12.84 dB in the results table. Before the transfer fix the
+  worst was 12.71 dB.
+- margin_mv at the default conditions is 106.5, 113.1, 34.1 and 58.6 mV at tt,
+  ss_cold, ff_hot and fs_hot, as in the results table. Its worst is 1.6 mV
+  (sf_cold, 85 C, 1.62 V, input 0.50 V, code 7), against 3.0 mV in the table.
+  That term is the top mirror, whose full-scale current is now 0.3 % higher.
+- In the router testbench at tt, the pair's margin at a 0.30 V control common
+  mode is 123 mV (128 mV before), and I_L at maximum gain is 0.2 to 0.35 % of
+  full scale (0.002 % before), because the cut-off at nlaw is softer than at the
+  output diode.
+- Input-referred noise at tt is 8.29 nV/rtHz (noise bench, extracted core), as
+  in the results table.
+- The reference and the transfer branch add about 45 uA of supply current by
+  their design values. The power bench was not rerun.
+
+We kept attempt 1 in the product. Attempt 3 adds a self-biased loop (the V_GS
+reference of the law's tail) whose start-up and stability have not been simulated,
+and it is a change of the router's architecture that has not been reviewed. In the
+router testbench at fs, 85 C, 1.62 V and a 0.45 V control common mode it also
+leaves 3.2 % of full scale at maximum gain, against 0.12 % for attempt 1. The cells
+of attempts 2 and 3 are not committed. The figures above come from their runs.
+
+The 400 mV span is out of reach with a clipped law built from one degenerated
+pair. With the width fixed, the limit is the law's shape and the sharpness of
+its ends. Between 10 % and 90 % of the dB range we get about 0.6 of the law's
+width, and the law must finish inside about +-280 mV for the last 20 mV to stay
+flat. Ten degeneration units gave 357 to 367 mV at tt in router runs with the
+bias and spacing cells, but the ends then reached 0.09 to 0.13 dB at ff_hot and
+fs_hot, because the cut-off softens as the pair nears full steering and the
+L=1 sense mirrors blur it. A longer sense mirror sharpened the cut-off but
+starved the pair at fs 85 C and 1.62 V. About 0.7 of the width would be needed,
+which asks for a law close to linear in dB over the whole control, with a second
+shaping branch at the maximum-gain end and cut-off mirrors of higher output
+resistance that still fit at a 0.30 V common mode.
+
+Router at a low control common mode, fast PMOS and hot
+-------------------------------------------------------
+
+The router testbench (bench/blocks/vga_router.sp, tail 14 uA, ladder ends held)
+was run with attempt 1 at fs, 85 C, 1.62 V with the control common mode at 0.30,
+0.35, 0.40, 0.45, 0.55 and 0.60 V. Slow NMOS puts the output diode ngate at
+0.535 V, and fast PMOS leaves the control pair little threshold, so with a gate at
+0.15 V the pair units leave saturation (margin_pair -102 mV at 0.30 V). Their
+source then rises, the off side conducts, the cut-off no longer exceeds what ngate
+receives, and the state holds itself.
+
+| Control common mode | I_L left at maximum gain | I_L at minimum gain |
+|---|---|---|
+| 0.30 V | 68.9 uA (33 %) | 203 uA (-4 %) |
+| 0.35 V | 33.1 uA (16 %) | 207 uA |
+| 0.40 V | 5.2 uA (2.5 %) | 210 uA |
+| 0.45 V | 0.25 uA (0.12 %) | 211 uA |
+| 0.55 and 0.60 V | under 0.03 uA | 211 uA |
+
+At tt, ss -40 C and ff 85 C the 0.30 V case leaves under 0.15 uA. The first
+router left 0.68 % here, so the sense subtraction of attempt 1 made this crossing
+worse. The datasheet gives the control common mode as 0.45 to 0.55 V, and the
+0.30 V case is listed in signoff/pending. A fix needs the pair's drains held
+below the gate plus |V_th,p|, for example by NMOS cascodes between the pair and
+its diodes.

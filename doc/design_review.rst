@@ -93,7 +93,7 @@ Where a row holds the drawn core, its figure says extracted.
      - medium
      - The vcp-side diode and its mirrors are nfet_01v8_lvt.
      - router term of margin_mv; control common mode 0.30 and 0.55 V once at ss_cold and ff_hot
-     - met at the 0.45 V control common mode (router term 242 mV at worst); the 0.30 and 0.55 V runs are not made yet (listed as crossings)
+     - router testbench with the degenerated router: met at ff 85 C, tt and ss -40 C at 0.30 and 0.55 V; at fs 85 C 1.62 V and 0.30 V the pair leaves saturation by 102 mV and 33 % of full scale is left at maximum gain (2.5 % at 0.40 V, 0.12 % at 0.45 V); listed as crossing_control_cm_low, datasheet range 0.45 to 0.55 V
    * - R8
      - A start-up device stuck on passes every row.
      - medium
@@ -141,7 +141,7 @@ Where a row holds the drawn core, its figure says extracted.
      - medium
      - Router pair degenerated (16 lvt units a side over 12.3 kOhm), with a sense subtraction that clips I_L exactly at both ends. The gain bench prints control_span_mv, peak_slope_db_per_v and the change over the last 20 mV at each end.
      - gain bench control_span_mv at every corner
-     - open: 280 mV at tt (238 to 320 mV over the temperature ends, extracted core, signoff sim gain at tt), ends flat within 0.01 dB; listed in signoff/pending as control_law
+     - open after three attempts: 280 mV at tt with the committed router (238 to 320 mV over the temperature ends, extracted core, signoff sim gain at tt), ends flat within 0.01 dB; attempt 2 reached 329 mV and attempt 3 339 mV at tt, neither landed (design notes); listed in signoff/pending as control_law
    * - B5
      - Range 12.66 dB at ss_cold and 12.33 dB at the fs crossing, under 0.7 dB of margin before extraction.
      - medium
