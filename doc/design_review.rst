@@ -123,19 +123,19 @@ Where a row holds the drawn core, its figure says extracted.
      - high
      - Each pair in its own isolated p-well tied to its tail (no body effect), tails 32/0.5 um (V_dsat 0.078 V at 85 C). The margin is taken over all twelve tails against each tail's V_dsat plus 50 mV, which reads -87.5 mV for the old design at this condition. fs_hot is a corner of vga.toml.
      - gain bench margin_mv at fs_hot, all conditions (row headroom_margin)
-     - met: tail node 0.155 V and tail margin 25 mV at fs_hot, 85 C, 1.62 V, 0.40 V (extracted core); headroom_margin 3.0 mV at worst (top mirror, sf_cold, 85 C, 1.62 V, 0.50 V). We won 24 mV on the pair side, not the 50 mV the plan asked for.
+     - met: tail node 0.155 V and tail margin 25 mV at fs_hot, 85 C, 1.62 V, 0.40 V (extracted core); headroom_margin 8.3 mV at worst in the whole run of f83616e (sf_cold, 85 C, 1.62 V, 0.50 V). We won 24 mV on the pair side, not the 50 mV the plan asked for.
    * - B2
      - ss, 85 C, 1.62 V, res high: 73.5 MHz on the schematic, 60 MHz reached with about 77 fF more per drain node, and no estimate for the core-to-follower run.
      - high
      - Floorplan estimate on dp/dn before drawing (40 fF each, 12 fF between them), 10 fF per drain in the top cell that stays with the extracted core, R_D from 34 to 26 um for more bandwidth. The bw bench prints dp_cap_ff. Own row bandwidth_ends at both temperature and supply ends.
      - bw at every corner and condition, extracted core (rows bandwidth, bandwidth_ends)
-     - met: 77.4 MHz at worst at the corners and 73.9 MHz over all conditions (ss_cold, 85 C, 1.98 V, extracted), dp_cap_ff 296 to 332 fF; maximum gain 18.97 dB at worst (ss_cold, extracted)
+     - met: 77.3 MHz at worst at the corners and 73.8 MHz over all conditions (ss_cold, 85 C, 1.98 V, extracted, whole run of f83616e), dp_cap_ff 296 to 332 fF in the earlier run; maximum gain 18.97 dB at worst (ss_cold, extracted)
    * - B3
      - The trim code was picked at the run's own supply, and minimum gain moved about 0.8 dB between 1.62 and 1.98 V (1.10 dB below typical at fs, -40 C, 1.62 V).
      - high
      - Code picked at 27 C, 1.8 V and 0.45 V input common mode in both the trim and the gain bench. Bias devices and every copy of pbias and nbias at L = 2 um, which halves the supply step of minimum gain (0.74 to 0.47 dB at tt). Own row min_gain_trimmed_ends at both supply and temperature ends.
      - trim at every corner, both supplies and both temperatures (rows min_gain_trimmed, min_gain_trimmed_ends)
-     - met: 0.936 dB at worst (fs_hot, -40 C, 1.62 V, code 4), inside the 1 dB limit with little to spare
+     - met: 0.874 dB at worst (fs_hot, -40 C, 1.62 V, code 4, whole run of f83616e), inside the 1 dB limit with little to spare
    * - B4
      - The router pair switches within about +-100 mV: 10 % to 90 % of the dB range spans 198 mV at tt and the slope peaks near 76 dB/V.
      - medium
@@ -147,7 +147,7 @@ Where a row holds the drawn core, its figure says extracted.
      - medium
      - The isolated p-wells sharpen the pair curves, and the spacing (R_S 15 units) was set to hold the top-mirror headroom at sf -40 C. The fs crossing is now a corner.
      - gain bench range_db at every corner, extracted core (row gain_range)
-     - partly met: 12.84 dB at worst (ss_cold, trimmed code 3, extracted), 13.22 to 13.47 dB elsewhere; the 13 dB aim is missed at ss_cold, and the 15 dB stretch row is missed everywhere
+     - partly met: 12.78 dB at worst (ss_cold, trimmed code 3, extracted, whole run of f83616e; 13.34 dB at code 4), 13.18 to 13.45 dB elsewhere; the 13 dB aim is missed at ss_cold, and the 15 dB stretch row is missed everywhere
    * - L1
      - Lesser remarks: vga_cmfb's cascode nets named vcp and vcn, a stale design note on lvt cascodes in the replica, current ratios built both from unit instances and from nf, parameters declared twice in function.sp, two wire estimates with one name.
      - low

@@ -15,7 +15,10 @@ static trim scales it.
 
 The amplifier is specified for 12 dB of gain range below an 18 dB maximum, 60 MHz of
 bandwidth into a second stage, and an input common mode of 0.40 to 0.50 V, so one
-stage drives the next.
+stage drives the next. The datasheet is `doc/datasheet.md`.
+
+The amplifier has no logic. The trim is three static pins, so there is no logic
+bench, reset test, digital flow or logic fault.
 
 ## Block diagram
 
@@ -42,63 +45,77 @@ above (plotted from the GDS that `make layout` writes, by `make layout-png`):
 | vdd, vss | supply | 1.62 to 1.98 V |
 | inp, inn | input | signal, common mode 0.40 to 0.50 V |
 | outp, outn | output | in phase with inp, common mode at vref |
-| vcp, vcn | input | gain control, vc = v(vcp) - v(vcn) from -300 mV (minimum gain) to +300 mV (maximum gain), common mode 0.45 V |
+| vcp, vcn | input | gain control, vc = v(vcp) - v(vcn) from -300 mV (minimum gain) to +300 mV (maximum gain), common mode 0.45 to 0.55 V |
 | vref | input | output common-mode reference, 0.45 V |
 | trim2, trim1, trim0 | input | static CMOS trim code, default 3'b100 |
 
 ## Results
 
-The figures below come from two runs on the committed design. Rows of the gain
-bench (range, monotonic, output common mode, headroom) are from `signoff sim
-signoff/vga.toml gain` at all five corners and their conditions. Every other row is
-from a whole `signoff run signoff/vga.toml`. In both, vga_core is simulated from
-its Magic extraction (capacitance only) and every other block from its schematic,
-so the rows marked extracted hold the drawn core. Note that sign-off's table labels
-these rows "schematic", although the netlist it simulates holds the extracted core.
-No figure here is from the model, which is not built yet.
+Every row below is from the whole sign-off run that `.ci/run` made on a clean clone
+of commit f83616e with an empty HOME: `signoff/vga.toml` ended in SIGNOFF PASS
+(21 of 21 rows, 3 of 3 planted faults caught) and `signoff/vga_core.toml` in
+SIGNOFF PASS. vga_core is simulated from its Magic extraction (capacitance only)
+and every other block from its schematic, so every figure holds the drawn core.
+Sign-off's own table labels these rows "schematic", although the netlist it
+simulates holds the extracted core. The rows "same, model" give the Verilog-A
+model's figure at code 4 from the same run's model bench.
 
 The corners are tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V, high resistance),
 ff_hot (ff, 85 C, 1.98 V, low resistance), and two process crossings of our own,
 fs_hot (fast PMOS, slow NMOS, 85 C, 1.62 V) and sf_cold (fast NMOS, slow PMOS,
 -40 C, 1.62 V). Rows with conditions also sweep supply, temperature and input
-common mode at each corner.
+common mode at each corner. Each corner column is the worst figure at that corner.
 
-| Row (bench) | Limit | tt | ss_cold | ff_hot | fs_hot | sf_cold | Worst over all conditions |
-|---|---|---|---|---|---|---|---|
-| Gain span of a 10 MHz tone from power-up (function) | >= 12 dB | 13.43 | 13.34 | 13.25 | 13.31 | 13.17 | 13.17 |
-| Gain range, extracted core (gain) | >= 12 dB | 13.47 | 12.84 | 13.29 | 13.36 | 13.22 | 12.84 (ss_cold, trimmed code 3) |
-| Maximum gain into a second stage, extracted core (bw) | >= 18 dB | 20.10 | 18.97 | 21.17 | 19.64 | 19.41 | 18.97 |
-| -3 dB bandwidth at maximum gain, extracted core (bw) | >= 60 MHz | 86.7 | 77.4 | 100.4 | 82.3 | 92.5 | 73.9 (ss_cold, 85 C, 1.98 V) |
-| Gain monotonic in the control (gain, 5 mV steps) | 1 | 1 | 1 | 1 | 1 | 1 | 1 at all 40 conditions |
-| Output common mode error (gain) | <= 30 mV | | | | | | 9.9 mV (fs_hot, -40 C, 1.62 V) |
-| HD3 at maximum gain, 8 mismatch samples (hd3) | <= -45 dBc | | | | | | -62.7 dBc (ss_cold) |
-| HD3 at minimum gain, 8 mismatch samples (hd3) | <= -45 dBc | | | | | | -59.7 dBc (ss_cold) |
-| Ripple at minimum gain over +-100 mV, after trim (trim, -40 and 85 C) | <= 1 dB | | | | | | 0.112 |
-| Ripple at minimum gain, code 4, 8 mismatch samples (ripple, tt) | <= 1 dB | | | | | | 0.540 |
-| Minimum gain after trim, distance from typical (trim, both temperature and supply ends) | <= 1 dB | | | | | | 0.936 (fs_hot, -40 C, 1.62 V) |
-| Input-referred noise at 10 MHz, maximum gain (noise) | <= 12 nV/rtHz | 8.28 | 7.66 | 8.55 | 9.43 | 7.21 | 9.43 |
-| Supply power at typical (power) | <= 4.5 mW | 3.79 | | | | | 3.79 |
-| CMFB phase margin (cmfb) | >= 60 deg | 83.5 | 95.1 | 76.7 | 104.6 | 93.2 | 76.7 |
-| Bias settling after a 1 us and a 1 ms ramp (startup) | <= 10 us | | | | | | 1.14 us (ss_cold) |
-| Start-up branch current after settling (startup, own row) | <= 1 % | | | | | | 0.41 % (ff_hot) |
-| Smallest headroom margin (gain, own row) | >= 0 mV | 106 | 113 | 34 | 59 | 59 | 3.0 (sf_cold, 85 C, 1.62 V, 0.50 V) |
-| Gain against the model (model) | <= 0.5 dB | | | | | | not built |
+| Row | Limit | tt | ss_cold | ff_hot | fs_hot | sf_cold | Worst | Where |
+|---|---|---|---|---|---|---|---|---|
+| Gain span of a 10 MHz tone from power-up, whole amplifier, typical corner | >= 12 dB | 13.4 |  |  |  |  | 13.4 | tt |
+| Gain span of a 10 MHz tone from power-up, whole amplifier | >= 12 dB | 13.4 | 13.27 | 13.26 | 13.24 | 13.13 | 13.13 | sf_cold |
+| Gain monotonic in the control over the supply, temperature and input common-mode ranges | >= 1 | 1 | 1 | 1 | 1 | 1 | 1 | tt temp=-40 vdd=1.62 vicm=0.4 |
+| Output common mode from the 0.45 V reference, over the whole gain sweep | <= 30 mV | 3.429 | 3.436 | 3.311 | 9.914 | 3.601 | 9.914 | fs_hot temp=-40 vdd=1.62 vicm=0.4 |
+| Gain range, extracted core | >= 12 dB | 13.45 | 12.78 | 13.29 | 13.29 | 13.18 | 12.78 | ss_cold |
+| same, model | | 13.29 | 13.19 | 13.1 | 13.08 | 13.02 | | |
+| Gain range, extracted core (stretch) | >= 15 dB | 13.45 | 12.78 | 13.29 | 13.29 | 13.18 | 12.78 | ss_cold |
+| Maximum gain, loaded by a second stage, extracted core | >= 18 dB | 20.1 | 18.97 | 21.17 | 19.63 | 19.41 | 18.97 | ss_cold |
+| same, model | | 20.03 | 18.9 | 21.09 | 19.55 | 19.33 | | |
+| -3 dB bandwidth at maximum gain, loaded, extracted core | >= 60 MHz | 86.54 | 77.27 | 100.2 | 82.08 | 92.35 | 77.27 | ss_cold |
+| HD3 at 10 MHz, 160 mVpp differential output, maximum gain, with mismatch | <= -45 dBc | -68.79 | -62.4 | -73.35 |  |  | -62.4 | ss_cold sample 5 |
+| HD3 at 10 MHz, 160 mVpp differential output, minimum gain, with mismatch | <= -45 dBc | -61.43 | -55.23 | -68.47 |  |  | -55.23 | ss_cold sample 6 |
+| HD3 at maximum gain (stretch) | <= -55 dBc | -68.79 | -62.4 | -73.35 |  |  | -62.4 | ss_cold sample 5 |
+| HD3 at minimum gain (stretch) | <= -55 dBc | -61.43 | -55.23 | -68.47 |  |  | -55.23 | ss_cold sample 6 |
+| Incremental gain ripple at minimum gain over +-100 mV differential input, after trim | <= 1 dB | 0.0682 | 0.1138 | 0.06331 | 0.1116 | 0.1055 | 0.1138 | ss_cold temp=-40 |
+| Minimum gain after trim, distance from typical | <= 1 dB | 0.342 | 0.4656 | 0.7073 | 0.8742 | 0.4255 | 0.8742 | fs_hot temp=-40 |
+| Input-referred noise at 10 MHz, maximum gain, 200 ohm source included | <= 12 nV/rtHz | 8.271 | 7.661 | 8.522 | 9.453 | 7.209 | 9.453 | fs_hot |
+| Supply power | <= 4.5 mW | 3.788 |  |  |  |  | 3.788 | tt |
+| Phase margin of the common-mode feedback loop | >= 60 deg | 83.51 | 95.14 | 76.72 | 104.6 | 93.24 | 76.72 | ff_hot |
+| Bias settled to 1% after the supply ramp ends, for fast and slow ramps | <= 10 us | 0.822 | 1.128 | 0.3602 | 0.9473 | 0.9874 | 1.128 | ss_cold ramp_us=1 |
+| Model against transistors, gain at five control points, worst difference | <= 0.5 dB | 0.08993 | 0.08023 | 0.1072 | 0.1322 | 0.08244 | 0.1322 | fs_hot |
+| Smallest headroom margin of the plan's table, codes 0 and 7, +-50 mV DC on each input, minimum gain | >= 0 mV | 60.2 | 64.61 | 34.04 | 25.02 | 8.291 | 8.291 | sf_cold temp=85 vdd=1.62 vicm=0.5 |
+| Start-up branch current after settling, share of the bias reference | <= 1 % | 0.1203 | 0.00249 | 0.4105 | 0.03642 | 0.0009374 | 0.4105 | ff_hot ramp_us=1 |
+| -3 dB bandwidth at maximum gain, loaded, at both temperature and supply ends, extracted core | >= 60 MHz | 84.78 | 73.8 | 100.2 | 81.49 | 88.76 | 73.8 | ss_cold temp=85 vdd=1.98 |
+| Minimum gain after a trim picked at 27 C and 1.8 V, distance from typical, at both supply and temperature ends | <= 1 dB | 0.6123 | 0.4656 | 0.7073 | 0.8742 | 0.4557 | 0.8742 | fs_hot temp=-40 vdd=1.62 |
+| Incremental gain ripple at minimum gain over +-100 mV differential input, code 4, with mismatch | <= 1 dB | 0.2595 |  |  |  |  | 0.2595 | tt sample 2 |
 
-The gain stretch row (15 dB) is missed at every corner (12.84 dB at worst), and both
-HD3 stretch rows (-55 dBc) are met. The trim search runs at 27 C, 1.8 V and 0.45 V
-input common mode at each process corner, and the range row takes the smaller of
-the code-4 range and the range at the picked code.
+The table was printed by `python3 -m vga.electrical build/signoff/vga` from that
+run. The gain stretch row (15 dB) is missed at every corner (12.78 dB at worst),
+and both HD3 stretch rows (-55 dBc) are met, the minimum-gain one by 0.2 dB. The
+trim search runs at 27 C, 1.8 V and 0.45 V input common mode at each process
+corner, and the range row takes the smaller of the code-4 range and the range at
+the picked code. The model agrees with the transistors within 0.13 dB at every
+corner (fs_hot is the worst).
 
 The core's own configuration, `signoff/vga_core.toml`, holds DRC, LVS and
 extraction of the drawn core and one row on it alone: the drain pole at maximum
-gain, which must stay at 100 MHz or above. The run of that configuration gave
-117.7, 109.1 and 134.1 MHz at tt, ss_cold and ff_hot (extracted), with 282.9,
-291.9 and 272.7 fF on each drain node.
+gain, which must stay at 100 MHz or above. The same CI run gave 117.7, 109.1 and
+134.1 MHz at tt, ss_cold and ff_hot (extracted).
 
-The control law comes from a degenerated router pair: the 10 % to 90 % span of the gain range
-covers 280 mV of the control at tt (gain bench, extracted core), with a peak slope of 50 dB/V, short of the 400 mV aimed at. This is listed
-in `signoff/pending`, as is a headroom miss at the passive crossing ss with low
-resistance and capacitance (top mirror 14 mV short at 85 C, 1.62 V, input 0.50 V).
+The control law comes from a degenerated router pair. The 10 % to 90 % span of the
+gain range covers 280 mV of the control at tt (236 to 333 mV over the corners,
+gain bench, extracted core), with a peak slope of 50 dB/V, short of the 400 mV
+aimed at after three recorded attempts. `signoff/pending` lists it, a headroom
+miss at the passive crossing ss with low resistance and capacitance (top mirror
+14 mV short at 85 C, 1.62 V, input 0.50 V), and the router at a 0.30 V control
+common mode at fs and 85 C, where maximum gain is not reached. The datasheet
+therefore gives the control common mode as 0.45 to 0.55 V.
 
 ## Running it
 
@@ -114,9 +131,9 @@ Run the unit tests of the measurement code:
 
     make test
 
-`.ci/run` (unit tests, layout, both sign-off runs) took 47 minutes on 8 cores on a clean
-clone, over the 30 minutes that CI aims at. The gain, trim and hd3 benches at five
-corners take most of it.
+`.ci/run` (unit tests, layout, both sign-off runs) took 32 minutes on 8 cores on a clean
+clone of f83616e, against the 30 minutes that CI aims at. The gain, trim and hd3
+benches take most of it.
 
 `make signoff` builds the core layout first (`make layout`, which needs Magic) and then
 runs both configurations; KLayout and Netgen serve the core's DRC and LVS.
@@ -129,6 +146,10 @@ files in `doc/` from those runs. `make trim-report` runs the trim part alone and
 the script stops with an error when a run's file is missing or garbled.
 `make datasheet-plots` took 23 minutes on 8 shared cores, 17 of them in the 20 trim
 runs (three at a time) and 6 in the three gain runs.
+
+`make hd3-map` runs the model bench at tt and then the fitted model over the control
+and output level at 10 MHz, and writes `doc/hd3_map.csv` and its plots (about half a
+minute).
 
 While designing, one bench at one corner runs with `make gain CORNER=ss_cold` (any
 bench name), the block testbenches with `make blocks`, and the block testbenches at
@@ -165,8 +186,9 @@ unit test holds that case.
 | `cells/` | one subcircuit per block, and the top cell |
 | `bench/` | ngspice decks, one per figure group, sharing `fixture.spice` (source, control, trim pins and the load stage) |
 | `bench/blocks/` | block testbenches used while designing |
-| `vga/` | measurement code: FFT, settling, tone sweep, -3 dB point, ripple, trim search, and the datasheet plots (`sheet.py`) |
+| `vga/` | measurement code: FFT, settling, tone sweep, -3 dB point, ripple, trim search, the model fit and its bench (`model.py`), the HD3 map (`hd3map.py`), the electrical table (`electrical.py`) and the datasheet plots (`sheet.py`) |
+| `model/` | the Verilog-A model of the amplifier, compiled by OpenVAF into `build/` by the model bench |
 | `layout/` | the Magic script of vga_core and the script that plots it |
 | `signoff/` | the sign-off configurations (`vga.toml` of kind models, `vga_core.toml` of kind analog for the drawn core), the locked limits and the pending list |
 | `tests/` | unit tests of the measurement code and the placement check (which writes its small test cells itself), and the planted faults |
-| `doc/` | design notes, the design review table, and the generated plots and trim report |
+| `doc/` | the datasheet with its plots, the trim report, the HD3 map, design notes and the design review table |

@@ -1,0 +1,279 @@
+# saaladdervga datasheet
+
+saaladdervga is a variable-gain IF amplifier for the AGC loop of a SKY130 receiver,
+delivered as hard IP for a 1.8 V supply. It is one multi-tanh transconductance
+stage. Twelve nfet_01v8 differential pairs share one pair of drain nodes and take
+their gates from the taps of two res_high_po ladders. Each ladder hangs from a
+pfet_01v8_lvt source follower driven by one input, and a current router sets the
+ladder current I_L from the differential control. Pair k sees the input offset by
+(11 - 2k) I_L R_u, so raising I_L spreads the pairs over a wider input range and
+lowers the gain. The full-scale ladder current comes from a replica of the pair
+device, so the spacing follows the pair's curve width over process and
+temperature, and a 3-bit static trim scales it by 7 % a step.
+
+The gain falls from about 20 dB to about 6.7 dB as the control goes from +300 to
+-300 mV. The output common mode is held at the 0.45 V reference, inside the input
+common-mode range, so one stage drives an identical one.
+
+## Block diagram
+
+```
+ inp --> [vga_ladder A: follower, centre-tapped ladder] ta0..ta11 --+--> [vga_core: 12 pairs, tails,] dp/dn --> [vga_outbuf] --> outp/outn
+ inn --> [vga_ladder B: follower, centre-tapped ladder] tb0..tb11 --+    [ PMOS loads, R_D          ]              |
+           I_L into ta0/tb0, out of ta11/tb11 <-- [vga_router] <-- vcp/vcn          ^ pcm                             |
+                                                        ^ rs                          [vga_cmfb] <-- vref, outp/outn <--+
+ trim2..0 --> [vga_spacing: pair replica, R_S, trimmed mirror] --> rs
+              [vga_bias: beta multiplier, start-up] --> itail, ispace, pbias, nbias
+```
+
+The gain core (vga_core) is drawn and extracted. The other blocks are delivered as
+SPICE subcircuits in `cells/`.
+
+## Pins
+
+| Pin | Direction | Range | Function |
+|---|---|---|---|
+| vdd | supply | 1.62 to 1.98 V | supply |
+| vss | supply | 0 V | ground |
+| inp, inn | input | common mode 0.40 to 0.50 V | signal input, gates of the input followers |
+| outp, outn | output | common mode at vref | signal output, in phase with inp, NMOS source followers |
+| vcp, vcn | input | vc = v(vcp) - v(vcn) from -300 to +300 mV, common mode 0.30 to 0.55 V (0.45 V nominal) | gain control, +300 mV for maximum gain |
+| vref | input | 0.45 V | output common-mode reference, a gate of the CMFB amplifier |
+| trim2, trim1, trim0 | input | static CMOS levels | spacing trim code, default 3'b100 |
+
+The amplifier has no clock and no logic. The trim pins switch current legs and
+must be held static.
+
+## Electrical characteristics
+
+Every row of the specification, with the rows the project holds itself, from the
+whole sign-off run `signoff run signoff/vga.toml` that `.ci/run` made on a clean
+clone of commit f83616e. In that run vga_core is simulated from its Magic
+extraction (capacitance only) and every other block from its schematic, with
+estimated wire loads. Sign-off's own table labels these figures "schematic",
+although the netlist holds the extracted core. The model row compares the
+Verilog-A model with that netlist. Each column gives the worst figure at that
+corner over its conditions, and the last two columns give the worst over all
+corners and where it occurred.
+
+The corners are tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V, high resistance and
+capacitance), ff_hot (ff, 85 C, 1.98 V, low resistance and capacitance), fs_hot
+(fast PMOS, slow NMOS, 85 C, 1.62 V) and sf_cold (fast NMOS, slow PMOS, -40 C,
+1.62 V). Rows with conditions also sweep supply (1.62 and 1.98 V), temperature
+(-40 and 85 C) and input common mode (0.40 and 0.50 V) at each corner. The HD3
+rows and ripple_mismatch run 8 fixed-seed mismatch samples on the pairs, tails
+and ladders.
+
+| Row | Limit | tt | ss_cold | ff_hot | fs_hot | sf_cold | Worst | Where |
+|---|---|---|---|---|---|---|---|---|
+| Gain span of a 10 MHz tone from power-up, whole amplifier, typical corner | >= 12 dB | 13.4 |  |  |  |  | 13.4 | tt |
+| Gain span of a 10 MHz tone from power-up, whole amplifier | >= 12 dB | 13.4 | 13.27 | 13.26 | 13.24 | 13.13 | 13.13 | sf_cold |
+| Gain monotonic in the control over the supply, temperature and input common-mode ranges | >= 1 | 1 | 1 | 1 | 1 | 1 | 1 | tt temp=-40 vdd=1.62 vicm=0.4 |
+| Output common mode from the 0.45 V reference, over the whole gain sweep | <= 30 mV | 3.429 | 3.436 | 3.311 | 9.914 | 3.601 | 9.914 | fs_hot temp=-40 vdd=1.62 vicm=0.4 |
+| Gain range, extracted core | >= 12 dB | 13.45 | 12.78 | 13.29 | 13.29 | 13.18 | 12.78 | ss_cold |
+| same, model | | 13.29 | 13.19 | 13.1 | 13.08 | 13.02 | | |
+| Gain range, extracted core (stretch) | >= 15 dB | 13.45 | 12.78 | 13.29 | 13.29 | 13.18 | 12.78 | ss_cold |
+| Maximum gain, loaded by a second stage, extracted core | >= 18 dB | 20.1 | 18.97 | 21.17 | 19.63 | 19.41 | 18.97 | ss_cold |
+| same, model | | 20.03 | 18.9 | 21.09 | 19.55 | 19.33 | | |
+| -3 dB bandwidth at maximum gain, loaded, extracted core | >= 60 MHz | 86.54 | 77.27 | 100.2 | 82.08 | 92.35 | 77.27 | ss_cold |
+| HD3 at 10 MHz, 160 mVpp differential output, maximum gain, with mismatch | <= -45 dBc | -68.79 | -62.4 | -73.35 |  |  | -62.4 | ss_cold sample 5 |
+| HD3 at 10 MHz, 160 mVpp differential output, minimum gain, with mismatch | <= -45 dBc | -61.43 | -55.23 | -68.47 |  |  | -55.23 | ss_cold sample 6 |
+| HD3 at maximum gain (stretch) | <= -55 dBc | -68.79 | -62.4 | -73.35 |  |  | -62.4 | ss_cold sample 5 |
+| HD3 at minimum gain (stretch) | <= -55 dBc | -61.43 | -55.23 | -68.47 |  |  | -55.23 | ss_cold sample 6 |
+| Incremental gain ripple at minimum gain over +-100 mV differential input, after trim | <= 1 dB | 0.0682 | 0.1138 | 0.06331 | 0.1116 | 0.1055 | 0.1138 | ss_cold temp=-40 |
+| Minimum gain after trim, distance from typical | <= 1 dB | 0.342 | 0.4656 | 0.7073 | 0.8742 | 0.4255 | 0.8742 | fs_hot temp=-40 |
+| Input-referred noise at 10 MHz, maximum gain, 200 ohm source included | <= 12 nV/rtHz | 8.271 | 7.661 | 8.522 | 9.453 | 7.209 | 9.453 | fs_hot |
+| Supply power | <= 4.5 mW | 3.788 |  |  |  |  | 3.788 | tt |
+| Phase margin of the common-mode feedback loop | >= 60 deg | 83.51 | 95.14 | 76.72 | 104.6 | 93.24 | 76.72 | ff_hot |
+| Bias settled to 1% after the supply ramp ends, for fast and slow ramps | <= 10 us | 0.822 | 1.128 | 0.3602 | 0.9473 | 0.9874 | 1.128 | ss_cold ramp_us=1 |
+| Model against transistors, gain at five control points, worst difference | <= 0.5 dB | 0.08993 | 0.08023 | 0.1072 | 0.1322 | 0.08244 | 0.1322 | fs_hot |
+| Smallest headroom margin of the plan's table, codes 0 and 7, +-50 mV DC on each input, minimum gain | >= 0 mV | 60.2 | 64.61 | 34.04 | 25.02 | 8.291 | 8.291 | sf_cold temp=85 vdd=1.62 vicm=0.5 |
+| Start-up branch current after settling, share of the bias reference | <= 1 % | 0.1203 | 0.00249 | 0.4105 | 0.03642 | 0.0009374 | 0.4105 | ff_hot ramp_us=1 |
+| -3 dB bandwidth at maximum gain, loaded, at both temperature and supply ends, extracted core | >= 60 MHz | 84.78 | 73.8 | 100.2 | 81.49 | 88.76 | 73.8 | ss_cold temp=85 vdd=1.98 |
+| Minimum gain after a trim picked at 27 C and 1.8 V, distance from typical, at both supply and temperature ends | <= 1 dB | 0.6123 | 0.4656 | 0.7073 | 0.8742 | 0.4557 | 0.8742 | fs_hot temp=-40 vdd=1.62 |
+| Incremental gain ripple at minimum gain over +-100 mV differential input, code 4, with mismatch | <= 1 dB | 0.2595 |  |  |  |  | 0.2595 | tt sample 2 |
+
+The table was printed by `python3 -m vga.electrical` from that run's figures.
+The gain range stretch row (15 dB) is missed at every corner and both HD3 stretch
+rows (-55 dBc) are met.
+
+## Typical curves
+
+Each plot names the run that made it in its footnote. `make datasheet-plots` makes
+the first four and `make trim-report` the trim plot, from `signoff sim` runs of the
+committed benches with the extracted core. `make hd3-map` makes the HD3 plots from
+the model.
+
+Gain against control at the three locked corners, and its slope:
+
+![gain against control](gain_control.png)
+
+Frequency response into a second stage at both gain ends, tt, extracted core:
+
+![frequency response](frequency_response.png)
+
+HD3 at 10 MHz at both gain ends against output level (model at tt, no mismatch):
+
+![HD3 at both gain ends](hd3_ends.png)
+
+Input-referred noise density at maximum gain, tt, 200 Ohm source included:
+
+![noise density](noise_density.png)
+
+Minimum gain before and after trim, per process corner, at both temperature and
+supply ends (the full table is in the trim report, `trim_report.md`):
+
+![minimum gain before and after trim](trim_min_gain.png)
+
+The drawn gain core, 91.5 by 37.1 um:
+
+![vga_core layout](vga_core_layout.png)
+
+## HD3 map
+
+`make hd3-map` fits the model at tt and runs it at 10 MHz over the control in
+50 mV steps and differential output levels from 40 to 320 mVpp
+(`hd3_map.csv`, `hd3_map.png`). All 104 points ran. The worst is -62.1 dBc at
+maximum gain and 320 mVpp.
+
+The model holds no mismatch, and its only nonlinearity is the pair law and the
+drain conductance, so it predicts the shape of the map better than its level.
+It was compared with the transistor runs of the hd3 bench at tt, 160 mVpp:
+
+| Gain end | Model | Transistors, no mismatch | Transistors, 8 samples |
+|---|---|---|---|
+| maximum | -74.3 dBc | -70.1 dBc | -70.9 to -68.8 dBc |
+| minimum | -78.4 dBc | -98.9 dBc | -84.2 to -61.4 dBc |
+
+At maximum gain the model reads 4.2 dB below the transistors without mismatch.
+At minimum gain the transistors without mismatch are 20 dB cleaner than the model,
+because the spread array cancels its own third-order term and the model's fitted
+pair law does not reproduce that cancellation. Mismatch breaks it, and the
+samples spread over 23 dB. The map is therefore a record of the trend with gain
+and level, and the HD3 rows in the table, with mismatch, are the guaranteed
+figures. Runs: `make hd3-map`, and `signoff sim signoff/vga.toml hd3 --corner tt`
+with and without `--samples 0`.
+
+## Model
+
+`model/vga.va` (Verilog-A for OpenVAF) is the behavioural model of the whole
+amplifier:
+
+- I_L = ladder_ratio * i_spacing * s(vc), where s is a ramp from 1 to 0 with a
+  rounded corner at each end (centre, half width and the two corners fitted);
+- pair k sees x_k = follower_gain * (v(inp) - v(inn)) + (5.5 - k) * 2 I_L R_u;
+- its drain current is i_tail * t_k * (1 + pair_rise * x_k * t_k), with
+  t_k = tanh(c1 x_k + c3 x_k^3 + c5 x_k^5);
+- the differential drain node has the conductance g_node - g_steer * sum(t_k^2),
+  which rises in resistance as the pairs steer, and the capacitance c_drain;
+- the outputs are vref +- output_gain * v_drain / 2.
+
+Its parameters are fitted at each corner by the model bench (`python3 -m vga.model`)
+from three block runs: the bias, spacing reference, router and both ladders
+(router law, R_u, follower gain), the core with its output followers and CMFB
+(drain impedance, output follower gain, drain capacitance), and the core alone
+with its drains held (pair law, and drain conductance from a second sweep with
+the drains split by 20 mV). The bench then compares the model's gain at 1 MHz with
+the whole amplifier's at -300, -150, 0, +150 and +300 mV.
+
+Agreement at 1 MHz in the whole sign-off run, transistors / model in dB (model
+row of the table):
+
+| Corner | -300 mV | -150 mV | 0 mV | +150 mV | +300 mV | Worst difference |
+|---|---|---|---|---|---|---|
+| tt | 6.652 / 6.731 | 8.401 / 8.491 | 13.470 / 13.448 | 19.756 / 19.782 | 20.101 / 20.026 | 0.09 dB |
+| ss_cold | 5.634 / 5.711 | 6.706 / 6.786 | 12.438 / 12.423 | 18.904 / 18.856 | 18.972 / 18.896 | 0.08 dB |
+| ff_hot | 7.879 / 7.987 | 10.145 / 10.236 | 14.662 / 14.635 | 20.406 / 20.447 | 21.170 / 21.088 | 0.11 dB |
+| fs_hot | 6.340 / 6.472 | 8.590 / 8.700 | 13.071 / 13.024 | 18.561 / 18.646 | 19.635 / 19.548 | 0.13 dB |
+| sf_cold | 6.235 / 6.315 | 7.367 / 7.450 | 13.101 / 13.090 | 19.364 / 19.303 | 19.414 / 19.334 | 0.08 dB |
+
+The model's gain range at code 4 (the table's "same, model" rows) is 0.15 to
+0.22 dB below the transistors' range at code 4, because it reads the minimum gain
+0.08 to 0.13 dB high and the maximum gain about 0.08 dB low. The transistors' gain
+range row is the smaller of the code-4 range and the range at the trimmed code,
+which is why it reads 12.78 dB at ss_cold (code 3) against 13.34 dB at code 4.
+The fitted parameters of that run:
+
+| Parameter | tt | ss_cold | ff_hot | fs_hot | sf_cold |
+|---|---|---|---|---|---|
+| follower_gain | 0.9201 | 0.9351 | 0.9068 | 0.9072 | 0.9335 |
+| r_unit | 200.2 | 222.1 | 176.3 | 204.9 | 196.2 |
+| ladder_ratio | 15.23 | 15.04 | 15.34 | 14.84 | 15.12 |
+| i_spacing | 1.445e-05 | 1.032e-05 | 1.967e-05 | 1.66e-05 | 1.176e-05 |
+| law_centre | -0.03178 | -0.02486 | -0.03855 | -0.03721 | -0.02698 |
+| law_half_width | 0.197 | 0.1661 | 0.2264 | 0.2275 | 0.1663 |
+| law_corner_low | 0.01434 | 0.01542 | 0.01491 | 0.01269 | 0.01626 |
+| law_corner_high | 0.02826 | 0.02431 | 0.03477 | 0.05565 | 0.0235 |
+| i_tail | 2.046e-05 | 1.302e-05 | 3.152e-05 | 2.289e-05 | 1.587e-05 |
+| pair_c1 | 10.95 | 13.3 | 9.288 | 9.38 | 13.17 |
+| pair_c3 | 24.82 | 61.62 | 13.81 | 11.34 | 60.23 |
+| pair_c5 | 4.215e-17 | 6.559e-13 | 7.85e-20 | 1.269e-11 | 1.918e-13 |
+| pair_rise | 0.114 | 0.1232 | 0.1138 | 0.1339 | 0.1157 |
+| g_node | 0.0002122 | 0.0001862 | 0.0002514 | 0.0002089 | 0.0002164 |
+| g_steer | 3.266e-06 | 2.411e-06 | 4.549e-06 | 3.006e-06 | 3.235e-06 |
+| c_drain | 2.401e-13 | 2.5e-13 | 2.297e-13 | 2.512e-13 | 2.296e-13 |
+| output_gain | 0.8602 | 0.8435 | 0.895 | 0.85 | 0.8562 |
+
+## Application notes
+
+### Driving the input and the next stage
+
+The inputs are the gates of the two input followers, so the input is capacitive
+and draws no DC current. Every figure here is taken from a 200 Ohm differential
+source (100 Ohm in each input) with the input common mode at 0.45 V unless a row
+sweeps it, and the noise figure includes that source. The input common mode must
+stay between 0.40 and 0.50 V, because the followers and the ladders take their
+headroom from it.
+
+The outputs are NMOS source followers whose common mode the CMFB loop holds at
+vref. With vref at 0.45 V the output sits in the middle of the input common-mode
+range, so an identical stage can be connected directly. All figures are taken with
+such a second stage as the load (at mid gain and code 4, on its own supply pin) and
+100 fF on its outputs. A heavier load lowers the bandwidth, which is set at maximum
+gain by the drain nodes of the core and the output followers.
+
+### Gain control
+
+The gain is set by vc = v(vcp) - v(vcn). It is highest at +300 mV and lowest at
+-300 mV, and it stays at its end value beyond either end, because the router
+clips the ladder current exactly. The control inputs are the gates of a
+degenerated pfet_01v8_lvt pair. Their common mode is 0.45 V nominal and must lie
+between 0.45 and 0.55 V. Below 0.45 V the router pair leaves saturation at fast
+PMOS, slow NMOS and 85 C, and the maximum gain is no longer reached (2.5 % of the
+full-scale ladder current is left at 0.40 V and 33 % at 0.30 V, router testbench).
+At tt, ss -40 C and ff 85 C a common mode down to 0.30 V works.
+
+From 10 % to 90 % of its dB range the gain covers 280 mV of the control at tt
+(238 mV at -40 C, 320 mV at 85 C, and 236 to 333 mV at the other corners), and the slope peaks at 50 dB/V near
+vc = +40 mV (58 dB/V at ss_cold, 43 dB/V at ff_hot; gain bench, extracted core).
+Over the last 20 mV at either end the gain moves by less than 0.01 dB. An AGC loop
+around the amplifier should be designed for the peak slope, because its loop gain
+falls to about a third of that near the minimum-gain end.
+
+The gain is monotonic in vc at every corner, supply, temperature and input common
+mode that was simulated (5 mV steps).
+
+### Trim procedure
+
+The spacing current, and with it the minimum gain, moves with process. The 3-bit
+code on trim2..trim0 scales the spacing current by 1 + 0.07 (code - 4), and code 4
+(3'b100) is the default.
+
+1. At 27 C and 1.8 V, set vc to -300 mV and measure the minimum gain at each code.
+2. Pick the code whose minimum gain lies nearest the typical minimum gain, 6.66 dB
+   (tt, 27 C, code 4, in the application of the figures here).
+3. Hold the code on the pins. It is then valid at both temperature ends and both
+   supply ends.
+
+After trim the minimum gain stays within 0.87 dB of the target at every corner and
+both temperature and supply ends (fs_hot, -40 C, 1.62 V is the worst), against
+1 dB in the specification. The picked codes were 4 at tt, fs_hot and sf_cold, 3
+at ss_cold and 5 at ff_hot. The trim report (`trim_report.md`) gives the whole
+table.
+
+### Output common-mode reference
+
+vref drives a gate of the CMFB amplifier and draws no DC current. It must be
+0.45 V for the output to sit inside the next stage's input range. The benches feed
+it through 1 kOhm. The CMFB loop keeps the output common mode within 9.9 mV
+of vref over the whole gain sweep, with a phase margin of at least 76.7 degrees (ff_hot).
