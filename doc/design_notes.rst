@@ -395,3 +395,20 @@ worse. The datasheet gives the control common mode as 0.45 to 0.55 V, and the
 0.30 V case is listed in signoff/pending. A fix needs the pair's drains held
 below the gate plus |V_th,p|, for example by NMOS cascodes between the pair and
 its diodes.
+
+We tried one fix in the router testbench only (fs 85 C 1.62 V, tt, ss -40 C and
+ff 85 C, control common mode 0.30 to 0.60 V), and it is not in the cells yet. The
+sense diodes and the cut-off units go from 1/1 to 8/1 um, which lowers nsense and
+psense so the sense units stay saturated, and the output diode and its mirror
+units go from 20/2 to 40/2 um (nf=4), which lowers ngate by 45 mV.
+
+- fs 85 C, 0.30 V: 0.067 uA left at maximum gain (68.9 uA before), 208 uA at
+  minimum gain; at 0.40 and 0.45 V, under 0.02 uA and 213 uA.
+- Full scale rises by 1.0 to 1.6 % at every corner, the bottom mirror's droop from
+  2.5 to 3.1 % at tt, and its margin improves by 20 mV.
+- The sense-diode change alone removes the leak at maximum gain (0.034 uA at
+  0.30 V) but leaves minimum gain 6 % low at 0.30 V.
+
+It still needs the gain, trim and function benches at every corner and a whole
+sign-off run before it can replace the committed router.
+
