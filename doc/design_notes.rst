@@ -409,6 +409,12 @@ units go from 20/2 to 40/2 um (nf=4), which lowers ngate by 45 mV.
 - The sense-diode change alone removes the leak at maximum gain (0.034 uA at
   0.30 V) but leaves minimum gain 6 % low at 0.30 V.
 
-It still needs the gain, trim and function benches at every corner and a whole
-sign-off run before it can replace the committed router.
+In the gain bench (`signoff sim signoff/vga.toml gain --corner tt,fs_hot`,
+extracted core) the fix moved the law: control_span_mv fell from 280 to 263 mV at
+tt and the peak slope rose to 54 dB/V, the range at fs_hot fell to 12.82 dB at a
+trimmed code of 3, and at eight of the sixteen conditions the tone sweep and the
+1 MHz AC points differed by up to 0.056 dB (against 0.05 dB allowed), because the
+larger ngate capacitance slows the router against the 2 us control steps. It was
+taken back out. A fix must leave the ngate capacitance where it is, for example by
+cascoding the pair's drains rather than widening the output diode.
 
