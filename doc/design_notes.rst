@@ -396,7 +396,7 @@ worse. The datasheet gives the control common mode as 0.45 to 0.55 V, and the
 below the gate plus |V_th,p|, for example by NMOS cascodes between the pair and
 its diodes.
 
-We tried one fix in the router testbench only (fs 85 C 1.62 V, tt, ss -40 C and
+We tried one fix in the router testbench (fs 85 C 1.62 V, tt, ss -40 C and
 ff 85 C, control common mode 0.30 to 0.60 V), and it is not in the cells yet. The
 sense diodes and the cut-off units go from 1/1 to 8/1 um, which lowers nsense and
 psense so the sense units stay saturated, and the output diode and its mirror
