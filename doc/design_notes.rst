@@ -397,7 +397,7 @@ below the gate plus |V_th,p|, for example by NMOS cascodes between the pair and
 its diodes.
 
 We tried one fix in the router testbench (fs 85 C 1.62 V, tt, ss -40 C and
-ff 85 C, control common mode 0.30 to 0.60 V), and it is not in the cells yet. The
+ff 85 C, control common mode 0.30 to 0.60 V) and then in the gain bench. The
 sense diodes and the cut-off units go from 1/1 to 8/1 um, which lowers nsense and
 psense so the sense units stay saturated, and the output diode and its mirror
 units go from 20/2 to 40/2 um (nf=4), which lowers ngate by 45 mV.
