@@ -418,3 +418,19 @@ larger ngate capacitance slows the router against the 2 us control steps. It was
 taken back out. A fix must leave the ngate capacitance where it is, for example by
 cascoding the pair's drains rather than widening the output diode.
 
+
+Model low at minimum gain
+-------------------------
+
+The first model fit read the minimum gain 1.3 dB below the transistors at tt
+(model bench, extracted core), with maximum gain within 0.04 dB. It took the drain
+node's resistance from one run with every pair balanced. As the pairs steer, their
+on devices see a tail current source at the source and their drain resistance
+rises, so the drain node's resistance grows by about 18 % at minimum gain. The
+model bench now sweeps the core a second time with the drains split by 20 mV and
+fits the drain conductance as g_node - g_steer times the sum of the squared pair
+shares. The worst difference fell to 0.09 dB at tt and 0.13 dB over the corners.
+
+The router law fit also missed by 2.4 % at fs_hot, where the maximum-gain end
+rounds off more slowly than the minimum-gain end. The ramp now has a corner
+parameter for each end.
