@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from vga import measure, model
+from vga import measure, model, ngspice
 
 CONTROLS_MV = tuple(range(-300, 301, 50))
 LEVELS_MVPP = (40, 80, 120, 160, 200, 240, 280, 320)
@@ -92,8 +92,8 @@ def run(parameters, folder, fixture):
         deck = DECK.format(vc_mv=vc_mv, card=model.card(parameters), fixture=fixture, osdi=osdi, vc=vc_mv / 1000,
                            levels=levels)
         try:
-            text = model.simulate(folder, f"map_{vc_mv}", deck)
-            gain_db = 20 * np.log10(model.read_tagged(text, "gain", 1)[0][0])
+            text = ngspice.run(folder, f"map_{vc_mv}", deck)
+            gain_db = 20 * np.log10(ngspice.tagged(text, "gain", 1, required=True)[0][0])
         except measure.MeasureError as error:
             rows += [{"vc_mv": vc_mv, "gain_db": FAILED, "level_mvpp": level, "output_mvpp": FAILED,
                       "hd3_dbc": FAILED, "status": f"failed: {error}"} for level in LEVELS_MVPP]
@@ -113,48 +113,42 @@ def write_csv(rows, path, source):
         writer.writerows(rows)
 
 
-def plot(rows, path):
+def plot_curves(curves, path, xlabel, ylabel, title, marker):
+    """HD3 curves, each a label and its (x, HD3) points, against the -45 dBc limit."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
-    for level in LEVELS_MVPP:
-        points = [(float(row["gain_db"]), float(row["hd3_dbc"])) for row in rows
-                  if row["level_mvpp"] == level and row["status"] == "ok"]
+    for label, points in curves:
         if points:
-            gain, hd3 = zip(*sorted(points))
-            axes.plot(gain, hd3, marker=".", label=f"{level} mVpp")
+            x, hd3 = zip(*sorted(points))
+            axes.plot(x, hd3, marker=marker, label=label)
     axes.axhline(-45, color="k", linestyle="--", linewidth=0.8)
-    axes.set_xlabel("gain at 10 MHz (dB)")
-    axes.set_ylabel("HD3 (dBc)")
-    axes.set_title("HD3 at 10 MHz against gain and output level, model at tt", fontsize=9)
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title, fontsize=9)
     axes.legend(fontsize=7, ncol=2)
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(path)
 
 
-def plot_ends(rows, path):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+def plot(rows, path):
+    curves = [(f"{level} mVpp", [(float(row["gain_db"]), float(row["hd3_dbc"])) for row in rows
+                                 if row["level_mvpp"] == level and row["status"] == "ok"])
+              for level in LEVELS_MVPP]
+    plot_curves(curves, path, "gain at 10 MHz (dB)", "HD3 (dBc)",
+                "HD3 at 10 MHz against gain and output level, model at tt", ".")
 
-    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
-    for vc_mv, label in ((max(CONTROLS_MV), "maximum gain"), (min(CONTROLS_MV), "minimum gain")):
-        points = [(float(row["output_mvpp"]), float(row["hd3_dbc"])) for row in rows
-                  if row["vc_mv"] == vc_mv and row["status"] == "ok"]
-        if points:
-            level, hd3 = zip(*sorted(points))
-            axes.plot(level, hd3, marker="o", label=f"{label} (vc {vc_mv:+d} mV)")
-    axes.axhline(-45, color="k", linestyle="--", linewidth=0.8)
-    axes.set_xlabel("differential output (mVpp)")
-    axes.set_ylabel("HD3 at 10 MHz (dBc)")
-    axes.set_title("HD3 at both gain ends, model at tt, no mismatch", fontsize=9)
-    axes.legend(fontsize=8)
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(path)
+
+def plot_ends(rows, path):
+    ends = ((max(CONTROLS_MV), "maximum gain"), (min(CONTROLS_MV), "minimum gain"))
+    curves = [(f"{label} (vc {vc_mv:+d} mV)", [(float(row["output_mvpp"]), float(row["hd3_dbc"])) for row in rows
+                                               if row["vc_mv"] == vc_mv and row["status"] == "ok"])
+              for vc_mv, label in ends]
+    plot_curves(curves, path, "differential output (mVpp)", "HD3 at 10 MHz (dBc)",
+                "HD3 at both gain ends, model at tt, no mismatch", "o")
 
 
 def main(arguments=None):

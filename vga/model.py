@@ -1,5 +1,4 @@
 import os
-import re
 import resource
 import subprocess
 import sys
@@ -8,7 +7,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from vga import measure
+from vga import measure, ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCE = ROOT / "model" / "vga.va"
@@ -137,14 +136,17 @@ wrdata pair_split.txt vd difference
 .end
 """
 
-TRANSISTORS = PREAMBLE + """.include {top}
-.include {fixture}
-vddl vddl 0 {{vdd}}
-vdifference difference 0 dc 0 ac 1
+# Same differential drive as the gain bench
+DIFFERENTIAL = """vdifference difference 0 dc 0 ac 1
 vcommon common 0 0.45
 esignalp sigp common difference 0 0.5
 esignaln sign common difference 0 -0.5
+"""
 
+TRANSISTORS = PREAMBLE + """.include {top}
+.include {fixture}
+vddl vddl 0 {{vdd}}
+""" + DIFFERENTIAL + """
 .control
 set num_threads=1
 {points}
@@ -161,11 +163,7 @@ nvga inp inn outp outn vcp vcn vref vgamodel
 .include {fixture}
 vdd vdd 0 {{vdd}}
 vddl vddl 0 {{vdd}}
-vdifference difference 0 dc 0 ac 1
-vcommon common 0 0.45
-esignalp sigp common difference 0 0.5
-esignaln sign common difference 0 -0.5
-
+""" + DIFFERENTIAL + """
 .control
 pre_osdi {osdi}
 set num_threads=1
@@ -194,14 +192,19 @@ def pair_law(voltage, tail, c1, c3, c5, rise):
     return tail * steer * (1 + rise * voltage * steer)
 
 
+def sorted_curve(x, y, name):
+    """A block run's curve as arrays sorted in x, failing when it is short or not finite."""
+    x = np.asarray(x, float)
+    y = np.asarray(y, float)
+    if x.size < 20 or x.size != y.size or not np.all(np.isfinite(x)) or not np.all(np.isfinite(y)):
+        raise measure.MeasureError(f"{name} curve too short or not finite")
+    order = np.argsort(x)
+    return x[order], y[order]
+
+
 def fit_pair_law(voltage, difference, pairs=PAIRS):
     """Tail current and the odd series inside the tanh, from the array's curve at zero offset."""
-    voltage = np.asarray(voltage, float)
-    difference = np.asarray(difference, float)
-    if voltage.size < 20 or voltage.size != difference.size or not np.all(np.isfinite(difference)):
-        raise measure.MeasureError("pair curve too short or not finite")
-    order = np.argsort(voltage)
-    voltage, difference = voltage[order], difference[order]
+    voltage, difference = sorted_curve(voltage, difference, "pair")
     if voltage[0] > -0.8 * PAIR_SWEEP or voltage[-1] < 0.8 * PAIR_SWEEP:
         raise measure.MeasureError(f"pair curve spans {voltage[0]:.3f} to {voltage[-1]:.3f} V only")
     full = (difference[-1] - difference[0]) / 2
@@ -227,14 +230,9 @@ def fit_pair_law(voltage, difference, pairs=PAIRS):
 
 def fit_router_law(control, ladder_current, spacing_current):
     """Ladder ratio and the ramp's centre, half width and corner, from I_L against the control."""
-    control = np.asarray(control, float)
-    ladder_current = np.asarray(ladder_current, float)
-    if control.size < 20 or control.size != ladder_current.size or not np.all(np.isfinite(ladder_current)):
-        raise measure.MeasureError("router curve too short or not finite")
+    control, ladder_current = sorted_curve(control, ladder_current, "router")
     if not spacing_current > 0:
         raise measure.MeasureError(f"spacing current {spacing_current} is not positive")
-    order = np.argsort(control)
-    control, ladder_current = control[order], ladder_current[order]
     full = ladder_current[0]
     if not full > 0 or ladder_current[-1] > 0.05 * full:
         raise measure.MeasureError("router curve does not run from full current to none")
@@ -286,30 +284,7 @@ def output_figures(frequency, impedance, follower):
 
 
 def read_tagged(text, tag, count):
-    rows = []
-    for line in text.splitlines():
-        words = line.split()
-        if words and words[0] == tag:
-            if len(words) != 1 + count:
-                raise measure.MeasureError(f"unparsed line: {line!r}")
-            try:
-                rows.append([float(word) for word in words[1:]])
-            except ValueError as error:
-                raise measure.MeasureError(f"unparsed line: {line!r}") from error
-    if not rows:
-        raise measure.MeasureError(f"no {tag} line in the run's output")
-    return rows
-
-
-def simulate(folder, name, text, preload=False):
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=900)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0 or re.search(r"^\s*error", log, re.I | re.M):
-        raise measure.MeasureError(f"ngspice failed on {deck.name}, see {name}.log")
-    return result.stdout
+    return ngspice.tagged(text, tag, count, required=True)
 
 
 def card(parameters):
@@ -325,7 +300,7 @@ def fit_blocks(folder, environment):
     """Parameters of the model from block runs at the run's corner."""
     files = {"header": environment["SIGNOFF_HEADER"], "netlist": environment["SIGNOFF_NETLIST"]}
 
-    text = simulate(folder, "inputs", INPUTS.format(name="inputs", ramp_end="730u", **files))
+    text = ngspice.run(folder, "inputs", INPUTS.format(name="inputs", ramp_end="730u", **files))
     follower = read_tagged(text, "follower", 1)[0][0]
     source = read_tagged(text, "source", 1)[0][0]
     law = measure.read_table(folder / "law.txt", ["time", "vc", "spacing_current", "top", "bottom", "drop"])
@@ -339,7 +314,7 @@ def fit_blocks(folder, environment):
     taps = "\n".join([f"btapa{k} ta{k} tapa v = v(drive)/2" for k in range(1, PAIRS)]
                      + [f"btapb{k} tb{k} tapb v = -v(drive)/2" for k in range(1, PAIRS)])
     core = {"source": f"{source:.6f}", "taps": taps, "ramp_end": "200u"}
-    text = simulate(folder, "output", OUTPUT.format(name="output", flat=FLAT_FREQUENCY, **files, **core))
+    text = ngspice.run(folder, "output", OUTPUT.format(name="output", flat=FLAT_FREQUENCY, **files, **core))
     drain = read_tagged(text, "drain", 1)[0][0]
     gate = read_tagged(text, "gate", 1)[0][0]
     response = measure.read_table(folder / "transfer.txt", ["frequency", "impedance", "follower"])
@@ -347,7 +322,7 @@ def fit_blocks(folder, environment):
                                                           response["follower"])
 
     split = {"drain_high": f"{drain + DRAIN_STEP:.6f}", "drain_low": f"{drain - DRAIN_STEP:.6f}"}
-    simulate(folder, "pair", PAIR.format(name="pair", drain=f"{drain:.6f}", gate=f"{gate:.6f}", **split, **files,
+    ngspice.run(folder, "pair", PAIR.format(name="pair", drain=f"{drain:.6f}", gate=f"{gate:.6f}", **split, **files,
                                          **core))
     pair = measure.read_table(folder / "pair.txt", ["time", "vd", "difference"])
     pairs, pair_error = fit_pair_law(pair["vd"], pair["difference"])
@@ -386,9 +361,9 @@ def main():
         osdi = compile_model(folder)
         files = {"header": environment["SIGNOFF_HEADER"], "netlist": environment["SIGNOFF_NETLIST"],
                  "top": ROOT / "cells" / "vga.spice", "fixture": ROOT / "bench" / "fixture.spice"}
-        text = simulate(folder, "transistors", TRANSISTORS.format(name="transistors", points=points("transistors"), **files))
+        text = ngspice.run(folder, "transistors", TRANSISTORS.format(name="transistors", points=points("transistors"), **files))
         transistors = read_tagged(text, "transistors", 2)
-        text = simulate(folder, "model", MODEL.format(card=card(parameters), fixture=files["fixture"], osdi=osdi,
+        text = ngspice.run(folder, "model", MODEL.format(card=card(parameters), fixture=files["fixture"], osdi=osdi,
                                                       points=points("model")))
         model = read_tagged(text, "model", 2)
     except (measure.MeasureError, OSError, subprocess.TimeoutExpired) as error:

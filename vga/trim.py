@@ -5,7 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from vga import measure
+from vga import measure, ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 TARGET_FILE = ROOT / "bench" / "trim_target.spice"
@@ -76,28 +76,9 @@ def target_db():
 
 
 def simulate(folder, name, body, environment):
-    deck = folder / f"{name}.sp"
-    deck.write_text(DECK.format(name=name, header=environment["SIGNOFF_HEADER"], netlist=environment["SIGNOFF_NETLIST"],
-                                top=ROOT / "cells" / "vga.spice", fixture=ROOT / "bench" / "fixture.spice", body=body))
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=600)
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^\s*error", result.stdout + result.stderr, re.I | re.M):
-        raise measure.MeasureError(f"ngspice failed on {deck.name}, see {name}.log")
-    return result.stdout
-
-
-def read_lines(text, tag, count):
-    rows = []
-    for line in text.splitlines():
-        words = line.split()
-        if words and words[0] == tag:
-            if len(words) != 1 + count:
-                raise measure.MeasureError(f"unparsed line: {line!r}")
-            try:
-                rows.append([float(word) for word in words[1:]])
-            except ValueError as error:
-                raise measure.MeasureError(f"unparsed line: {line!r}") from error
-    return rows
+    text = DECK.format(name=name, header=environment["SIGNOFF_HEADER"], netlist=environment["SIGNOFF_NETLIST"],
+                       top=ROOT / "cells" / "vga.spice", fixture=ROOT / "bench" / "fixture.spice", body=body)
+    return ngspice.run(folder, name, text, timeout=600)
 
 
 def main():
@@ -114,7 +95,7 @@ def main():
 
         codes = " ".join(str(code) for code in CODES)
         found = simulate(folder, "search", SEARCH.format(temp=SEARCH_TEMP, codes=codes, vdd=SEARCH_VDD), environment)
-        gains = {int(code): gain for code, gain in read_lines(found, "search", 2)}
+        gains = {int(code): gain for code, gain in ngspice.tagged(found, "search", 2)}
         if sorted(gains) != list(CODES):
             raise measure.MeasureError(f"search gave codes {sorted(gains)}")
         code = measure.pick_code(gains, target)
@@ -147,7 +128,7 @@ def check(folder, code, supply, environment):
     """Minimum gain and ripple at one code and the run's temperature."""
     bits = [supply * ((code >> shift) & 1) for shift in (2, 1, 0)]
     text = simulate(folder, f"code{code}", CHECK.format(b2=bits[0], b1=bits[1], b0=bits[2]), environment)
-    gains = read_lines(text, "trimmed", 1)
+    gains = ngspice.tagged(text, "trimmed", 1)
     if len(gains) != 1:
         raise measure.MeasureError(f"minimum gain missing from the code {code} run")
     table = measure.read_table(folder / "ripple.txt", ["vin", "vout"])

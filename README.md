@@ -186,7 +186,7 @@ unit test holds that case.
 | `cells/` | one subcircuit per block, and the top cell |
 | `bench/` | ngspice decks, one per figure group, sharing `fixture.spice` (source, control, trim pins and the load stage) |
 | `bench/blocks/` | block testbenches used while designing |
-| `vga/` | measurement code: FFT, settling, tone sweep, -3 dB point, ripple, trim search, the model fit and its bench (`model.py`), the HD3 map (`hd3map.py`), the electrical table (`electrical.py`) and the datasheet plots (`sheet.py`) |
+| `vga/` | measurement code: FFT, settling, tone sweep, -3 dB point, ripple, trim search, the batch deck runner (`ngspice.py`), the model fit and its bench (`model.py`), the HD3 map (`hd3map.py`), the electrical table (`electrical.py`) and the datasheet plots (`sheet.py`) |
 | `model/` | the Verilog-A model of the amplifier, compiled by OpenVAF into `build/` by the model bench |
 | `layout/` | the Magic script of vga_core and the script that plots it |
 | `signoff/` | the sign-off configurations (`vga.toml` of kind models, `vga_core.toml` of kind analog for the drawn core), the locked limits and the pending list |
