@@ -2,27 +2,12 @@ import argparse
 import csv
 import re
 import sys
-import tomllib
 from pathlib import Path
 
-from vga import measure
+from vga import measure, sheet
 
-ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss_cold", "ff_hot", "fs_hot", "sf_cold")
 MODEL_FIGURES = {"gain_range": "model_range_db", "max_gain": "model_max_gain_db"}
-
-
-def read_rows(*configurations):
-    """Every [[spec]] row of the configurations, by name, in their order."""
-    rows = {}
-    for path in configurations:
-        try:
-            table = tomllib.loads(Path(path).read_text())
-        except (OSError, tomllib.TOMLDecodeError) as error:
-            raise measure.MeasureError(f"can't read {path}: {error}") from error
-        for row in table.get("spec", []):
-            rows[row["name"]] = row
-    return rows
 
 
 def read_values(path):
@@ -108,7 +93,7 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
     run = Path(options.run)
     try:
-        rows = read_rows(ROOT / "signoff" / "vga.limits.toml", ROOT / "signoff" / "vga.toml")
+        rows = sheet.spec_rows()
         values = read_values(run / "spec" / "values.csv")
         model = read_model(run / "spec" / "model")
         print(table(rows, values, model))

@@ -46,6 +46,10 @@ def corners(path=CONFIG):
     return {corner["name"]: corner for corner in _config(path)["corner"]}
 
 
+def spec_rows(path=CONFIG):
+    return {row["name"]: row for row in _config(path)["spec"]}
+
+
 def spec_row(name, path=CONFIG):
     for row in _config(path)["spec"]:
         if row["name"] == name:
