@@ -87,8 +87,8 @@ foreach code 0 7
     alter vdifference dc = $&diffin
     op
     let source = supply - v(xdut.xladdera.vs) - 0.1 - abs(@m.xdut.xladdera.xmc_1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-    let top = supply - v(xdut.ta0) - 0.05 - abs(@m.xdut.xrouter.xmha.msky130_fd_pr__pfet_01v8[vdsat])
-    let topb = supply - v(xdut.tb0) - 0.05 - abs(@m.xdut.xrouter.xmhb.msky130_fd_pr__pfet_01v8[vdsat])
+    let top = supply - v(xdut.ta0) - 0.05 - abs(@m.xdut.xrouter.xmha_1.msky130_fd_pr__pfet_01v8[vdsat])
+    let topb = supply - v(xdut.tb0) - 0.05 - abs(@m.xdut.xrouter.xmhb_1.msky130_fd_pr__pfet_01v8[vdsat])
     let tail = 1
     let lowest = 1
     foreach k 0 1 2 3 4 5 6 7 8 9 10 11

@@ -20,7 +20,8 @@ Router top mirror drooping
 --------------------------
 
 An lvt top mirror lost 17 % of its current at V_SD = 0.18 V. It is now a plain
-pfet_01v8 800/1 um mirror, whose gate still sits above 0.42 V, so the NMOS that
+pfet_01v8 mirror (800/1 um then, 1200/1 um since the crossing at ss with low
+resistance, see below), whose gate still sits above 0.42 V, so the NMOS that
 feeds its diode stays saturated. This departs from the rule that bias diodes are
 lvt, and the headroom margin in the gain bench watches it.
 
@@ -370,6 +371,11 @@ which asks for a law close to linear in dB over the whole control, with a second
 shaping branch at the maximum-gain end and cut-off mirrors of higher output
 resistance that still fit at a 0.30 V common mode.
 
+The low common-mode fix below changed attempt 1's pair units, sense diodes and
+cut-off, and the committed router now gives control_span_mv 285.6 at tt with a
+peak slope of 48.4 dB/V (`signoff sim signoff/vga.toml gain --corner tt`,
+extracted core).
+
 Router at a low control common mode, fast PMOS and hot
 -------------------------------------------------------
 
@@ -391,10 +397,8 @@ receives, and the state holds itself.
 
 At tt, ss -40 C and ff 85 C the 0.30 V case leaves under 0.15 uA. The first
 router left 0.68 % here, so the sense subtraction of attempt 1 made this crossing
-worse. The datasheet gives the control common mode as 0.45 to 0.55 V, and the
-0.30 V case is listed in signoff/pending. A fix needs the pair's drains held
-below the gate plus |V_th,p|, for example by NMOS cascodes between the pair and
-its diodes.
+worse. Both the 15 units into ngate and the sense units into their 1/1 um diodes
+sit in triode there (at +300 mV the vcn sense unit had 28 mV of V_SD).
 
 We tried one fix in the router testbench (fs 85 C 1.62 V, tt, ss -40 C and
 ff 85 C, control common mode 0.30 to 0.60 V) and then in the gain bench. The
@@ -415,8 +419,60 @@ tt and the peak slope rose to 54 dB/V, the range at fs_hot fell to 12.82 dB at a
 trimmed code of 3, and at eight of the sixteen conditions the tone sweep and the
 1 MHz AC points differed by up to 0.056 dB (against 0.05 dB allowed), because the
 larger ngate capacitance slows the router against the 2 us control steps. It was
-taken back out. A fix must leave the ngate capacitance where it is, for example by
-cascoding the pair's drains rather than widening the output diode.
+taken back out.
+
+An NMOS cascode between the pair and its diodes, which this note once proposed,
+can't help. Its source sits on the diode and its drain on the pair, so it raises
+the pair's drain rather than lowering it. A testbench run with a resistor-biased
+cascode found the operating point with the pair's drains pulled above vdd and the
+cascode off, which is a second, dead state as well.
+
+The fix now in the router works on both sides of the margin. The pair units go
+from 25/1 to 8/1 um, so the same current runs at three times the density and V_SG
+rises by about 40 mV, and the sense diodes and cut-off units go from 1/1 to 4/1 um
+at L = 1, which lowers the sense nodes by about 60 mV and keeps the mirror's
+drain voltages matched as before. The saturated sense units sharpen the
+cut-off, so the law narrowed (control_span_mv 272 at tt with the old count). The
+cut-off now takes 21 units rather than 23 and subtracts a quarter of the vcp
+sense current rather than a fifth, which puts the law back at its old width and
+makes the minimum-gain end flat. With a fifth and 21 units the minimum-gain end
+still moved 0.08 dB over the last 20 mV at ff_hot, because the slow discharge of
+the larger nsense node at a few nA trails the 2 us control steps.
+
+- Router testbench at fs 85 C 1.62 V: 0.77 uA (0.36 %) left at maximum gain at
+  0.30 V, 0.09 uA at 0.40 V and 0.06 uA at 0.45 V; 207 uA at minimum gain at
+  0.30 V against 211.6 uA at 0.60 V. At tt, ss -40 C, sf -40 C and ff 85 C every
+  common mode from 0.30 to 0.60 V leaves under 0.1 uA.
+- Gain bench at a 0.30 V control common mode (fixture edited in a scratch copy,
+  extracted core), fs_hot and ff_hot, all eight conditions: monotonic,
+  range_db 13.05 dB at worst (fs_hot, 85 C, 1.62 V, input 0.40 V), end changes
+  0.017 and 0.025 dB at worst, margin_mv 24.8 mV at worst.
+- The same at 0.55 V, ss_cold and sf_cold: monotonic, range_db 12.65 dB at worst
+  (ss_cold, -40 C, 1.62 V), margin_mv 12.0 mV at worst (sf_cold, 85 C, 1.62 V,
+  input 0.50 V).
+- At the 0.45 V default, control_span_mv is 285.6 at tt (280 before), 331.6 at
+  ff_hot and 330.1 at fs_hot, with end changes under 0.003 dB at all three.
+
+The datasheet gives the control common mode as 0.30 to 0.55 V.
+
+Top mirror short at ss with low resistance, hot
+-----------------------------------------------
+
+The gain bench at a corner of its own (ss, res and cap low, 1.62 V) left the top
+mirror 14 mV short at 85 C, input 0.50 V, code 7 (9.4 mV with the router above).
+Low resistance raises I_S and so I_L by about 15 %, and the plain pfet_01v8 top
+mirror then runs out of V_SD. A top mirror at L = 0.5 um would win 20 mV of
+V_dsat in the router testbench but doubles its systematic error against the
+bottom mirror, so each top mirror device is now 1200/1 um instead of 800/1 um.
+It is two 600/1 um instances, because the kit's models bin W only up to
+1000 um and plain ngspice finds no model above that.
+
+- Gain bench at that corner, all eight conditions (extracted core): margin_mv
+  4.8 mV at worst (85 C, 1.62 V, input 0.50 V, the top mirror at code 7),
+  range_db 13.10 dB, monotonic. 1600/1 um would give 13 mV on the top mirror but
+  leaves the margin at 5.8 mV, set by the follower current source.
+- Router testbench at ss -40 C: V_dsat of the top mirror 69 mV at 207 uA (80 mV
+  before).
 
 
 Model low at minimum gain

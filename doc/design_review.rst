@@ -33,7 +33,7 @@ Where a row holds the drawn core, its figure says extracted.
      - high
      - Current-mode router: an lvt control pair into NMOS diodes, mirrored into the ladder ends.
      - gain bench at every corner; control common mode 0.30 and 0.55 V once as a crossing
-     - met at every corner and condition (monotonic 1, range at least 12.66 dB); the 0.30 and 0.55 V control common-mode crossing is not run yet (listed as crossings)
+     - met at every corner and condition (monotonic 1, range at least 12.66 dB); crossing run outside CI with the fixture's control common mode edited in a scratch copy (extracted core): at 0.30 V, fs_hot and ff_hot, monotonic and range 13.05 dB at worst; at 0.55 V, ss_cold and sf_cold, monotonic and range 12.65 dB at worst
    * - D3
      - Code 7 and 85 C stretch the tap span to about 0.64 V, which drops the centre pair's tail below its need at ff 85 C and input 0.40 V.
      - high
@@ -93,7 +93,7 @@ Where a row holds the drawn core, its figure says extracted.
      - medium
      - The vcp-side diode and its mirrors are nfet_01v8_lvt.
      - router term of margin_mv; control common mode 0.30 and 0.55 V once at ss_cold and ff_hot
-     - router testbench with the degenerated router: met at ff 85 C, tt and ss -40 C at 0.30 and 0.55 V; at fs 85 C 1.62 V and 0.30 V the pair leaves saturation by 102 mV and 33 % of full scale is left at maximum gain (2.5 % at 0.40 V, 0.12 % at 0.45 V); listed as crossing_control_cm_low, datasheet range 0.45 to 0.55 V
+     - met. Router testbench: at fs 85 C 1.62 V and 0.30 V, 0.36 % of full scale left at maximum gain (33 % before the 8/1 um pair units and 4/1 um sense diodes); under 0.1 uA at tt, ss -40 C, sf -40 C and ff 85 C from 0.30 to 0.60 V. Gain bench at 0.30 V (fs_hot, ff_hot) and 0.55 V (ss_cold, sf_cold) as in D2. Datasheet range 0.30 to 0.55 V
    * - R8
      - A start-up device stuck on passes every row.
      - medium

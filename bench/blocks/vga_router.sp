@@ -93,7 +93,7 @@ foreach cm 0.45 0.30 0.55
   alter @vha[dc] = v_top_worst
   alter @vla[dc] = v_bottom_worst
   op
-  let vdsat_top = abs(@m.xdut.xmha.msky130_fd_pr__pfet_01v8[vdsat])
+  let vdsat_top = abs(@m.xdut.xmha_1.msky130_fd_pr__pfet_01v8[vdsat])
   let vdsat_bottom = @m.xdut.xmla_1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
   let margin_top = (vsup - v_top_worst - 0.05) - (vdsat_top + 0.05)
   let margin_bottom = (v_bottom_worst - 0.05) - (vdsat_bottom + 0.05)

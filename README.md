@@ -45,7 +45,7 @@ above (plotted from the GDS that `make layout` writes, by `make layout-png`):
 | vdd, vss | supply | 1.62 to 1.98 V |
 | inp, inn | input | signal, common mode 0.40 to 0.50 V |
 | outp, outn | output | in phase with inp, common mode at vref |
-| vcp, vcn | input | gain control, vc = v(vcp) - v(vcn) from -300 mV (minimum gain) to +300 mV (maximum gain), common mode 0.45 to 0.55 V |
+| vcp, vcn | input | gain control, vc = v(vcp) - v(vcn) from -300 mV (minimum gain) to +300 mV (maximum gain), common mode 0.30 to 0.55 V |
 | vref | input | output common-mode reference, 0.45 V |
 | trim2, trim1, trim0 | input | static CMOS trim code, default 3'b100 |
 

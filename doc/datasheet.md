@@ -133,8 +133,8 @@ The drawn gain core, 91.5 by 37.1 um:
 
 `make hd3-map` fits the model at tt and runs it at 10 MHz over the control in
 50 mV steps and differential output levels from 40 to 320 mVpp
-(`hd3_map.csv`, `hd3_map.png`). All 104 points ran. The worst is -62.1 dBc at
-maximum gain and 320 mVpp.
+(`hd3_map.csv`, `hd3_map.png`). All 104 points ran. The worst is -62.2 dBc near
+maximum gain (vc = +200 and +300 mV) at 320 mVpp.
 
 The model holds no mismatch, and its only nonlinearity is the pair law and the
 drain conductance, so it predicts the shape of the map better than its level.
@@ -237,11 +237,12 @@ gain by the drain nodes of the core and the output followers.
 The gain is set by vc = v(vcp) - v(vcn). It is highest at +300 mV and lowest at
 -300 mV, and it stays at its end value beyond either end, because the router
 clips the ladder current exactly. The control inputs are the gates of a
-degenerated pfet_01v8_lvt pair. Their common mode is 0.45 V nominal and must lie
-between 0.45 and 0.55 V. Below 0.45 V the router pair leaves saturation at fast
-PMOS, slow NMOS and 85 C, and the maximum gain is no longer reached (2.5 % of the
-full-scale ladder current is left at 0.40 V and 33 % at 0.30 V, router testbench).
-At tt, ss -40 C and ff 85 C a common mode down to 0.30 V works.
+degenerated pfet_01v8_lvt pair. Their common mode is 0.45 V nominal and may lie
+anywhere from 0.30 to 0.55 V. Both ends were run in the gain bench at the corners
+that limit them (0.30 V at fs_hot and ff_hot, 0.55 V at ss_cold and sf_cold, all
+eight conditions, extracted core): the gain stays monotonic and the range is at
+least 12.65 dB. At 0.30 V, fast PMOS, slow NMOS and 85 C, 0.36 % of the
+full-scale ladder current is left at maximum gain (router testbench).
 
 From 10 % to 90 % of its dB range the gain covers 280 mV of the control at tt
 (238 mV at -40 C, 320 mV at 85 C, and 236 to 333 mV at the other corners), and the slope peaks at 50 dB/V near
