@@ -372,8 +372,8 @@ shaping branch at the maximum-gain end and cut-off mirrors of higher output
 resistance that still fit at a 0.30 V common mode.
 
 The low common-mode fix below changed attempt 1's pair units, sense diodes and
-cut-off, and the committed router now gives control_span_mv 285.6 at tt with a
-peak slope of 48.4 dB/V (`signoff sim signoff/vga.toml gain --corner tt`,
+cut-off, and the committed router now gives control_span_mv 285.7 at tt with a
+peak slope of 48.5 dB/V (whole sign-off run of fe71c35,
 extracted core).
 
 Router at a low control common mode, fast PMOS and hot
@@ -444,14 +444,15 @@ the larger nsense node at a few nA trails the 2 us control steps.
   0.30 V against 211.6 uA at 0.60 V. At tt, ss -40 C, sf -40 C and ff 85 C every
   common mode from 0.30 to 0.60 V leaves under 0.1 uA.
 - Gain bench at a 0.30 V control common mode (fixture edited in a scratch copy,
-  extracted core), fs_hot and ff_hot, all eight conditions: monotonic,
-  range_db 13.05 dB at worst (fs_hot, 85 C, 1.62 V, input 0.40 V), end changes
-  0.017 and 0.025 dB at worst, margin_mv 24.8 mV at worst.
-- The same at 0.55 V, ss_cold and sf_cold: monotonic, range_db 12.65 dB at worst
-  (ss_cold, -40 C, 1.62 V), margin_mv 12.0 mV at worst (sf_cold, 85 C, 1.62 V,
-  input 0.50 V).
-- At the 0.45 V default, control_span_mv is 285.6 at tt (280 before), 331.6 at
-  ff_hot and 330.1 at fs_hot, with end changes under 0.003 dB at all three.
+  committed cells, extracted core), fs_hot and ff_hot, all eight conditions:
+  monotonic, range_db 13.07 dB at worst (fs_hot, 85 C, 1.62 V, input 0.40 V), end
+  changes 0.017 and 0.025 dB at worst, margin_mv 25.0 mV at worst.
+- The same at 0.55 V, ss_cold and sf_cold: monotonic, range_db 12.67 dB at worst
+  (ss_cold, -40 C, 1.62 V, input 0.40 V), margin_mv 25.4 mV at worst (sf_cold,
+  85 C, 1.62 V, input 0.50 V).
+- At the 0.45 V default, control_span_mv is 285.7 at tt (280 before), 331.7 at
+  ff_hot and 330.2 at fs_hot, with end changes under 0.003 dB at all three (whole
+  sign-off run of fe71c35).
 
 The datasheet gives the control common mode as 0.30 to 0.55 V.
 
@@ -473,6 +474,9 @@ It is two 600/1 um instances, because the kit's models bin W only up to
   leaves the margin at 5.8 mV, set by the follower current source.
 - Router testbench at ss -40 C: V_dsat of the top mirror 69 mV at 207 uA (80 mV
   before).
+- The larger drains load the ladder tops. The bw bench at ss_cold gave 77.3 MHz
+  with the 800/1 um mirror and 74.3 MHz with 1200/1 um (extracted core), still
+  above the 60 MHz limit.
 
 
 Model low at minimum gain

@@ -47,8 +47,8 @@ must be held static.
 ## Electrical characteristics
 
 Every row of the specification, with the rows the project holds itself, from the
-whole sign-off run `signoff run signoff/vga.toml` that `.ci/run` made on a clean
-clone of commit f83616e. In that run vga_core is simulated from its Magic
+whole sign-off run `signoff run signoff/vga.toml` of commit fe71c35, made in the
+project's own tree before the final `.ci/run`. In that run vga_core is simulated from its Magic
 extraction (capacitance only) and every other block from its schematic, with
 estimated wire loads. Sign-off's own table labels these figures "schematic",
 although the netlist holds the extracted core. The model row compares the
@@ -66,36 +66,39 @@ and ladders.
 
 | Row | Limit | tt | ss_cold | ff_hot | fs_hot | sf_cold | Worst | Where |
 |---|---|---|---|---|---|---|---|---|
-| Gain span of a 10 MHz tone from power-up, whole amplifier, typical corner | >= 12 dB | 13.4 |  |  |  |  | 13.4 | tt |
-| Gain span of a 10 MHz tone from power-up, whole amplifier | >= 12 dB | 13.4 | 13.27 | 13.26 | 13.24 | 13.13 | 13.13 | sf_cold |
+| Gain span of a 10 MHz tone from power-up, whole amplifier, typical corner | >= 12 dB | 13.39 |  |  |  |  | 13.39 | tt |
+| Gain span of a 10 MHz tone from power-up, whole amplifier | >= 12 dB | 13.39 | 13.24 | 13.26 | 13.25 | 13.08 | 13.08 | sf_cold |
 | Gain monotonic in the control over the supply, temperature and input common-mode ranges | >= 1 | 1 | 1 | 1 | 1 | 1 | 1 | tt temp=-40 vdd=1.62 vicm=0.4 |
-| Output common mode from the 0.45 V reference, over the whole gain sweep | <= 30 mV | 3.429 | 3.436 | 3.311 | 9.914 | 3.601 | 9.914 | fs_hot temp=-40 vdd=1.62 vicm=0.4 |
-| Gain range, extracted core | >= 12 dB | 13.45 | 12.78 | 13.29 | 13.29 | 13.18 | 12.78 | ss_cold |
-| same, model | | 13.29 | 13.19 | 13.1 | 13.08 | 13.02 | | |
-| Gain range, extracted core (stretch) | >= 15 dB | 13.45 | 12.78 | 13.29 | 13.29 | 13.18 | 12.78 | ss_cold |
-| Maximum gain, loaded by a second stage, extracted core | >= 18 dB | 20.1 | 18.97 | 21.17 | 19.63 | 19.41 | 18.97 | ss_cold |
-| same, model | | 20.03 | 18.9 | 21.09 | 19.55 | 19.33 | | |
-| -3 dB bandwidth at maximum gain, loaded, extracted core | >= 60 MHz | 86.54 | 77.27 | 100.2 | 82.08 | 92.35 | 77.27 | ss_cold |
-| HD3 at 10 MHz, 160 mVpp differential output, maximum gain, with mismatch | <= -45 dBc | -68.79 | -62.4 | -73.35 |  |  | -62.4 | ss_cold sample 5 |
-| HD3 at 10 MHz, 160 mVpp differential output, minimum gain, with mismatch | <= -45 dBc | -61.43 | -55.23 | -68.47 |  |  | -55.23 | ss_cold sample 6 |
-| HD3 at maximum gain (stretch) | <= -55 dBc | -68.79 | -62.4 | -73.35 |  |  | -62.4 | ss_cold sample 5 |
-| HD3 at minimum gain (stretch) | <= -55 dBc | -61.43 | -55.23 | -68.47 |  |  | -55.23 | ss_cold sample 6 |
-| Incremental gain ripple at minimum gain over +-100 mV differential input, after trim | <= 1 dB | 0.0682 | 0.1138 | 0.06331 | 0.1116 | 0.1055 | 0.1138 | ss_cold temp=-40 |
-| Minimum gain after trim, distance from typical | <= 1 dB | 0.342 | 0.4656 | 0.7073 | 0.8742 | 0.4255 | 0.8742 | fs_hot temp=-40 |
-| Input-referred noise at 10 MHz, maximum gain, 200 ohm source included | <= 12 nV/rtHz | 8.271 | 7.661 | 8.522 | 9.453 | 7.209 | 9.453 | fs_hot |
-| Supply power | <= 4.5 mW | 3.788 |  |  |  |  | 3.788 | tt |
+| Output common mode from the 0.45 V reference, over the whole gain sweep | <= 30 mV | 3.435 | 3.443 | 3.316 | 9.914 | 3.607 | 9.914 | fs_hot temp=-40 vdd=1.62 vicm=0.4 |
+| Gain range, extracted core | >= 12 dB | 13.44 | 12.75 | 13.29 | 13.31 | 13.14 | 12.75 | ss_cold |
+| same, model | | 13.29 | 13.16 | 13.11 | 13.09 | 12.98 | | |
+| Gain range, extracted core (stretch) | >= 15 dB | 13.44 | 12.75 | 13.29 | 13.31 | 13.14 | 12.75 | ss_cold |
+| Maximum gain, loaded by a second stage, extracted core | >= 18 dB | 20.1 | 18.97 | 21.17 | 19.64 | 19.41 | 18.97 | ss_cold |
+| same, model | | 20.02 | 18.89 | 21.08 | 19.55 | 19.33 | | |
+| -3 dB bandwidth at maximum gain, loaded, extracted core | >= 60 MHz | 83.56 | 74.26 | 97.04 | 79.55 | 88.23 | 74.26 | ss_cold |
+| HD3 at 10 MHz, 160 mVpp differential output, maximum gain, with mismatch | <= -45 dBc | -69.28 | -63.16 | -73.61 |  |  | -63.16 | ss_cold sample 5 |
+| HD3 at 10 MHz, 160 mVpp differential output, minimum gain, with mismatch | <= -45 dBc | -65.82 | -60.5 | -73 |  |  | -60.5 | ss_cold sample 6 |
+| HD3 at maximum gain (stretch) | <= -55 dBc | -69.28 | -63.16 | -73.61 |  |  | -63.16 | ss_cold sample 5 |
+| HD3 at minimum gain (stretch) | <= -55 dBc | -65.82 | -60.5 | -73 |  |  | -60.5 | ss_cold sample 6 |
+| Incremental gain ripple at minimum gain over +-100 mV differential input, after trim | <= 1 dB | 0.0684 | 0.1142 | 0.06328 | 0.1118 | 0.1054 | 0.1142 | ss_cold temp=-40 |
+| Minimum gain after trim, distance from typical | <= 1 dB | 0.333 | 0.4395 | 0.7036 | 0.865 | 0.3828 | 0.865 | fs_hot temp=-40 |
+| Input-referred noise at 10 MHz, maximum gain, 200 ohm source included | <= 12 nV/rtHz | 8.273 | 7.663 | 8.529 | 9.417 | 7.211 | 9.417 | fs_hot |
+| Supply power | <= 4.5 mW | 3.789 |  |  |  |  | 3.789 | tt |
 | Phase margin of the common-mode feedback loop | >= 60 deg | 83.51 | 95.14 | 76.72 | 104.6 | 93.24 | 76.72 | ff_hot |
-| Bias settled to 1% after the supply ramp ends, for fast and slow ramps | <= 10 us | 0.822 | 1.128 | 0.3602 | 0.9473 | 0.9874 | 1.128 | ss_cold ramp_us=1 |
-| Model against transistors, gain at five control points, worst difference | <= 0.5 dB | 0.08993 | 0.08023 | 0.1072 | 0.1322 | 0.08244 | 0.1322 | fs_hot |
-| Smallest headroom margin of the plan's table, codes 0 and 7, +-50 mV DC on each input, minimum gain | >= 0 mV | 60.2 | 64.61 | 34.04 | 25.02 | 8.291 | 8.291 | sf_cold temp=85 vdd=1.62 vicm=0.5 |
-| Start-up branch current after settling, share of the bias reference | <= 1 % | 0.1203 | 0.00249 | 0.4105 | 0.03642 | 0.0009374 | 0.4105 | ff_hot ramp_us=1 |
-| -3 dB bandwidth at maximum gain, loaded, at both temperature and supply ends, extracted core | >= 60 MHz | 84.78 | 73.8 | 100.2 | 81.49 | 88.76 | 73.8 | ss_cold temp=85 vdd=1.98 |
-| Minimum gain after a trim picked at 27 C and 1.8 V, distance from typical, at both supply and temperature ends | <= 1 dB | 0.6123 | 0.4656 | 0.7073 | 0.8742 | 0.4557 | 0.8742 | fs_hot temp=-40 vdd=1.62 |
-| Incremental gain ripple at minimum gain over +-100 mV differential input, code 4, with mismatch | <= 1 dB | 0.2595 |  |  |  |  | 0.2595 | tt sample 2 |
+| Bias settled to 1% after the supply ramp ends, for fast and slow ramps | <= 10 us | 0.8238 | 1.118 | 0.3564 | 0.9389 | 0.969 | 1.118 | ss_cold ramp_us=1 |
+| Model against transistors, gain at five control points, worst difference | <= 0.5 dB | 0.08752 | 0.0817 | 0.0932 | 0.1252 | 0.086 | 0.1252 | fs_hot |
+| Smallest headroom margin of the plan's table, codes 0 and 7, +-50 mV DC on each input, minimum gain | >= 0 mV | 60.2 | 76.8 | 34.04 | 25.35 | 20.34 | 20.34 | sf_cold temp=85 vdd=1.62 vicm=0.5 |
+| Start-up branch current after settling, share of the bias reference | <= 1 % | 0.1203 | 0.00249 | 0.4105 | 0.03642 | 0.0009375 | 0.4105 | ff_hot ramp_us=1 |
+| -3 dB bandwidth at maximum gain, loaded, at both temperature and supply ends, extracted core | >= 60 MHz | 81.77 | 71.08 | 96.92 | 79.3 | 84.82 | 71.08 | ss_cold temp=85 vdd=1.62 |
+| Minimum gain after a trim picked at 27 C and 1.8 V, distance from typical, at both supply and temperature ends | <= 1 dB | 0.5947 | 0.4395 | 0.7036 | 0.865 | 0.459 | 0.865 | fs_hot temp=-40 vdd=1.62 |
+| Incremental gain ripple at minimum gain over +-100 mV differential input, code 4, with mismatch | <= 1 dB | 0.4309 |  |  |  |  | 0.4309 | tt sample 8 |
 
 The table was printed by `python3 -m vga.electrical` from that run's figures.
 The gain range stretch row (15 dB) is missed at every corner and both HD3 stretch
-rows (-55 dBc) are met.
+rows (-55 dBc) are met. The mismatch samples are drawn device by device in netlist
+order, so a change to the router's device list moves every draw. The HD3 and
+ripple samples of this run therefore differ from those of earlier runs although
+the core did not change.
 
 ## Typical curves
 
@@ -142,17 +145,17 @@ It was compared with the transistor runs of the hd3 bench at tt, 160 mVpp:
 
 | Gain end | Model | Transistors, no mismatch | Transistors, 8 samples |
 |---|---|---|---|
-| maximum | -74.3 dBc | -70.1 dBc | -70.9 to -68.8 dBc |
-| minimum | -78.4 dBc | -98.9 dBc | -84.2 to -61.4 dBc |
+| maximum | -74.3 dBc | -70.2 dBc | -71.2 to -69.3 dBc |
+| minimum | -78.4 dBc | -95.3 dBc | -94.8 to -65.8 dBc |
 
-At maximum gain the model reads 4.2 dB below the transistors without mismatch.
-At minimum gain the transistors without mismatch are 20 dB cleaner than the model,
+At maximum gain the model reads 4.1 dB below the transistors without mismatch.
+At minimum gain the transistors without mismatch are 17 dB cleaner than the model,
 because the spread array cancels its own third-order term and the model's fitted
 pair law does not reproduce that cancellation. Mismatch breaks it, and the
-samples spread over 23 dB. The map is therefore a record of the trend with gain
+samples spread over 29 dB. The map is therefore a record of the trend with gain
 and level, and the HD3 rows in the table, with mismatch, are the guaranteed
-figures. Runs: `make hd3-map`, and `signoff sim signoff/vga.toml hd3 --corner tt`
-with and without `--samples 0`.
+figures. Runs: `make hd3-map`, `signoff sim signoff/vga.toml hd3 --corner tt
+--samples 0`, and the 8 samples at tt of the sign-off run above.
 
 ## Model
 
@@ -181,36 +184,37 @@ row of the table):
 
 | Corner | -300 mV | -150 mV | 0 mV | +150 mV | +300 mV | Worst difference |
 |---|---|---|---|---|---|---|
-| tt | 6.652 / 6.731 | 8.401 / 8.491 | 13.470 / 13.448 | 19.756 / 19.782 | 20.101 / 20.026 | 0.09 dB |
-| ss_cold | 5.634 / 5.711 | 6.706 / 6.786 | 12.438 / 12.423 | 18.904 / 18.856 | 18.972 / 18.896 | 0.08 dB |
-| ff_hot | 7.879 / 7.987 | 10.145 / 10.236 | 14.662 / 14.635 | 20.406 / 20.447 | 21.170 / 21.088 | 0.11 dB |
-| fs_hot | 6.340 / 6.472 | 8.590 / 8.700 | 13.071 / 13.024 | 18.561 / 18.646 | 19.635 / 19.548 | 0.13 dB |
-| sf_cold | 6.235 / 6.315 | 7.367 / 7.450 | 13.101 / 13.090 | 19.364 / 19.303 | 19.414 / 19.334 | 0.08 dB |
+| tt | 6.657 / 6.727 | 7.965 / 8.052 | 12.591 / 12.575 | 19.170 / 19.218 | 20.101 / 20.020 | 0.09 dB |
+| ss_cold | 5.662 / 5.727 | 6.299 / 6.379 | 11.653 / 11.638 | 18.716 / 18.731 | 18.972 / 18.891 | 0.08 dB |
+| ff_hot | 7.877 / 7.970 | 9.669 / 9.761 | 13.750 / 13.734 | 19.556 / 19.574 | 21.169 / 21.080 | 0.09 dB |
+| fs_hot | 6.332 / 6.457 | 8.117 / 8.233 | 12.274 / 12.254 | 18.052 / 18.084 | 19.638 / 19.551 | 0.13 dB |
+| sf_cold | 6.277 / 6.343 | 6.970 / 7.054 | 12.267 / 12.252 | 19.159 / 19.168 | 19.414 / 19.328 | 0.09 dB |
 
 The model's gain range at code 4 (the table's "same, model" rows) is 0.15 to
-0.22 dB below the transistors' range at code 4, because it reads the minimum gain
-0.08 to 0.13 dB high and the maximum gain about 0.08 dB low. The transistors' gain
-range row is the smaller of the code-4 range and the range at the trimmed code,
-which is why it reads 12.78 dB at ss_cold (code 3) against 13.34 dB at code 4.
+0.21 dB below the transistors' range at code 4, because it reads the minimum gain
+0.07 to 0.13 dB high and the maximum gain 0.08 to 0.09 dB low. The transistors'
+gain range row is the smaller of the code-4 range and the range at the trimmed
+code, which is why it reads 12.75 dB at ss_cold (code 3) against 13.31 dB at
+code 4.
 The fitted parameters of that run:
 
 | Parameter | tt | ss_cold | ff_hot | fs_hot | sf_cold |
 |---|---|---|---|---|---|
-| follower_gain | 0.9201 | 0.9351 | 0.9068 | 0.9072 | 0.9335 |
+| follower_gain | 0.9196 | 0.9345 | 0.9062 | 0.9067 | 0.933 |
 | r_unit | 200.2 | 222.1 | 176.3 | 204.9 | 196.2 |
-| ladder_ratio | 15.23 | 15.04 | 15.34 | 14.84 | 15.12 |
-| i_spacing | 1.445e-05 | 1.032e-05 | 1.967e-05 | 1.66e-05 | 1.176e-05 |
-| law_centre | -0.03178 | -0.02486 | -0.03855 | -0.03721 | -0.02698 |
-| law_half_width | 0.197 | 0.1661 | 0.2264 | 0.2275 | 0.1663 |
-| law_corner_low | 0.01434 | 0.01542 | 0.01491 | 0.01269 | 0.01626 |
-| law_corner_high | 0.02826 | 0.02431 | 0.03477 | 0.05565 | 0.0235 |
+| ladder_ratio | 15.25 | 15.07 | 15.36 | 14.9 | 15.17 |
+| i_spacing | 1.443e-05 | 1.027e-05 | 1.965e-05 | 1.657e-05 | 1.167e-05 |
+| law_centre | -0.01133 | -0.008888 | -0.01412 | -0.01437 | -0.00976 |
+| law_half_width | 0.2004 | 0.1651 | 0.2321 | 0.2301 | 0.1667 |
+| law_corner_low | 0.01425 | 0.0159 | 0.01505 | 0.01288 | 0.01787 |
+| law_corner_high | 0.03102 | 0.02666 | 0.03672 | 0.04053 | 0.02675 |
 | i_tail | 2.046e-05 | 1.302e-05 | 3.152e-05 | 2.289e-05 | 1.587e-05 |
 | pair_c1 | 10.95 | 13.3 | 9.288 | 9.38 | 13.17 |
 | pair_c3 | 24.82 | 61.62 | 13.81 | 11.34 | 60.23 |
-| pair_c5 | 4.215e-17 | 6.559e-13 | 7.85e-20 | 1.269e-11 | 1.918e-13 |
-| pair_rise | 0.114 | 0.1232 | 0.1138 | 0.1339 | 0.1157 |
-| g_node | 0.0002122 | 0.0001862 | 0.0002514 | 0.0002089 | 0.0002164 |
-| g_steer | 3.266e-06 | 2.411e-06 | 4.549e-06 | 3.006e-06 | 3.235e-06 |
+| pair_c5 | 3.438e-17 | 6.619e-13 | 8.384e-20 | 1.425e-11 | 1.828e-13 |
+| pair_rise | 0.114 | 0.1232 | 0.1138 | 0.1338 | 0.1157 |
+| g_node | 0.0002122 | 0.0001862 | 0.0002515 | 0.0002089 | 0.0002164 |
+| g_steer | 3.266e-06 | 2.411e-06 | 4.55e-06 | 3.006e-06 | 3.235e-06 |
 | c_drain | 2.401e-13 | 2.5e-13 | 2.297e-13 | 2.512e-13 | 2.296e-13 |
 | output_gain | 0.8602 | 0.8435 | 0.895 | 0.85 | 0.8562 |
 
@@ -241,13 +245,14 @@ degenerated pfet_01v8_lvt pair. Their common mode is 0.45 V nominal and may lie
 anywhere from 0.30 to 0.55 V. Both ends were run in the gain bench at the corners
 that limit them (0.30 V at fs_hot and ff_hot, 0.55 V at ss_cold and sf_cold, all
 eight conditions, extracted core): the gain stays monotonic and the range is at
-least 12.65 dB. At 0.30 V, fast PMOS, slow NMOS and 85 C, 0.36 % of the
+least 12.67 dB. At 0.30 V, fast PMOS, slow NMOS and 85 C, 0.36 % of the
 full-scale ladder current is left at maximum gain (router testbench).
 
-From 10 % to 90 % of its dB range the gain covers 280 mV of the control at tt
-(238 mV at -40 C, 320 mV at 85 C, and 236 to 333 mV at the other corners), and the slope peaks at 50 dB/V near
-vc = +40 mV (58 dB/V at ss_cold, 43 dB/V at ff_hot; gain bench, extracted core).
-Over the last 20 mV at either end the gain moves by less than 0.01 dB. An AGC loop
+From 10 % to 90 % of its dB range the gain covers 286 mV of the control at tt
+(237 mV at -40 C, 327 mV at 85 C, and 235 to 333 mV at the other corners), and the
+slope peaks at 48 dB/V near vc = +70 mV (58 dB/V at ss_cold, 41 dB/V at ff_hot;
+gain bench, extracted core). Over the last 20 mV at either end the gain moves by
+less than 0.01 dB. An AGC loop
 around the amplifier should be designed for the peak slope, because its loop gain
 falls to about a third of that near the minimum-gain end.
 
