@@ -33,7 +33,20 @@ def test_table_per_corner(tmp_path):
     text = electrical.table({"gain_range": MINIMUM, "noise": MAXIMUM}, values)
     assert "| Gain range | >= 12 dB | 13.47 | 12.84 |" in text
     assert "| 12.84 | ss_cold |" in text
-    assert "| 9.1 | tt temp=85 |" in text
+    assert "| 9.1 | tt temp=85 |  |" in text
+
+
+def test_model_column_takes_the_worst_corner_in_both_orders(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n"
+                    "gain_range,tt,13.47,dB,schematic\n"
+                    "noise,tt,8.2,nV/rtHz,schematic\n")
+    values = electrical.read_values(path)
+    figures = [("tt", {"model_range_db": 13.29}), ("ss_cold", {"model_range_db": 13.16})]
+    for model in (dict(figures), dict(figures[::-1])):
+        text = electrical.table({"gain_range": MINIMUM, "noise": MAXIMUM}, values, model)
+        assert "| 13.47 | tt | 13.16 (ss_cold) |" in text
+        assert "| 8.2 | tt |  |" in text
 
 
 def test_garbled_or_missing_values_fail(tmp_path):

@@ -7,7 +7,7 @@ from pathlib import Path
 from vga import measure, sheet
 
 CORNERS = ("tt", "ss_cold", "ff_hot", "fs_hot", "sf_cold")
-MODEL_FIGURES = {"gain_range": "model_range_db", "max_gain": "model_max_gain_db"}
+MODEL_FIGURES = {"gain_range": "model_range_db", "gain_range_stretch": "model_range_db", "max_gain": "model_max_gain_db"}
 
 
 def read_values(path):
@@ -66,24 +66,32 @@ def read_model(folder):
     return figures
 
 
+def model_cell(name, row, model):
+    """The model's worst figure over the corners, with its corner, for a row that the model reports."""
+    figure = MODEL_FIGURES.get(name)
+    entries = [(corner, figures[figure], "model") for corner, figures in model.items() if figure in figures]
+    if not entries:
+        return ""
+    corner, value, _ = worst(row, entries)
+    return f"{value:.4g} ({corner})"
+
+
 def table(rows, values, model=None):
     model = model or {}
-    lines = ["| Row | Limit | " + " | ".join(CORNERS) + " | Worst | Where |",
-             "|---" * (len(CORNERS) + 4) + "|"]
+    lines = ["| Row | Limit | " + " | ".join(CORNERS) + " | Worst | Where | Model |",
+             "|---" * (len(CORNERS) + 5) + "|"]
     for name, row in rows.items():
         entries = values.get(name, [])
         if not entries:
-            lines.append(f"| {row['about']} | {limit_text(row)} | " + " | " * len(CORNERS) + "not measured | |")
+            lines.append(f"| {row['about']} | {limit_text(row)} | " + " | " * len(CORNERS) + "not measured | | |")
             continue
         cells = []
         for corner in CORNERS:
             here = [entry for entry in entries if corner_of(entry[0]) == corner]
             cells.append(f"{worst(row, here)[1]:.4g}" if here else "")
         where, value, _ = worst(row, entries)
-        lines.append(f"| {row['about']} | {limit_text(row)} | " + " | ".join(cells) + f" | {value:.4g} | {where} |")
-        if name in MODEL_FIGURES and model:
-            cells = [f"{model[corner][MODEL_FIGURES[name]]:.4g}" if corner in model else "" for corner in CORNERS]
-            lines.append(f"| same, model | | " + " | ".join(cells) + " | | |")
+        lines.append(f"| {row['about']} | {limit_text(row)} | " + " | ".join(cells)
+                     + f" | {value:.4g} | {where} | {model_cell(name, row, model)} |")
     return "\n".join(lines)
 
 

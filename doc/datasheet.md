@@ -52,9 +52,11 @@ project's own tree before the final `.ci/run`. In that run vga_core is simulated
 extraction (capacitance only) and every other block from its schematic, with
 estimated wire loads. Sign-off's own table labels these figures "schematic",
 although the netlist holds the extracted core. The model row compares the
-Verilog-A model with that netlist. Each column gives the worst figure at that
-corner over its conditions, and the last two columns give the worst over all
-corners and where it occurred.
+Verilog-A model with that netlist. Each corner column gives the worst figure at
+that corner over its conditions, and the Worst and Where columns give the worst
+over all corners and where it occurred. The Model column gives the Verilog-A
+model's worst figure over the corners, at code 4, for the rows that the model
+reports.
 
 The corners are tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V, high resistance and
 capacitance), ff_hot (ff, 85 C, 1.98 V, low resistance and capacitance), fs_hot
@@ -64,34 +66,32 @@ capacitance), ff_hot (ff, 85 C, 1.98 V, low resistance and capacitance), fs_hot
 rows and ripple_mismatch run 8 fixed-seed mismatch samples on the pairs, tails
 and ladders.
 
-| Row | Limit | tt | ss_cold | ff_hot | fs_hot | sf_cold | Worst | Where |
-|---|---|---|---|---|---|---|---|---|
-| Gain span of a 10 MHz tone from power-up, whole amplifier, typical corner | >= 12 dB | 13.39 |  |  |  |  | 13.39 | tt |
-| Gain span of a 10 MHz tone from power-up, whole amplifier | >= 12 dB | 13.39 | 13.24 | 13.26 | 13.25 | 13.08 | 13.08 | sf_cold |
-| Gain monotonic in the control over the supply, temperature and input common-mode ranges | >= 1 | 1 | 1 | 1 | 1 | 1 | 1 | tt temp=-40 vdd=1.62 vicm=0.4 |
-| Output common mode from the 0.45 V reference, over the whole gain sweep | <= 30 mV | 3.435 | 3.443 | 3.316 | 9.914 | 3.607 | 9.914 | fs_hot temp=-40 vdd=1.62 vicm=0.4 |
-| Gain range, extracted core | >= 12 dB | 13.44 | 12.75 | 13.29 | 13.31 | 13.14 | 12.75 | ss_cold |
-| same, model | | 13.29 | 13.16 | 13.11 | 13.09 | 12.98 | | |
-| Gain range, extracted core (stretch) | >= 15 dB | 13.44 | 12.75 | 13.29 | 13.31 | 13.14 | 12.75 | ss_cold |
-| Maximum gain, loaded by a second stage, extracted core | >= 18 dB | 20.1 | 18.97 | 21.17 | 19.64 | 19.41 | 18.97 | ss_cold |
-| same, model | | 20.02 | 18.89 | 21.08 | 19.55 | 19.33 | | |
-| -3 dB bandwidth at maximum gain, loaded, extracted core | >= 60 MHz | 83.56 | 74.26 | 97.04 | 79.55 | 88.23 | 74.26 | ss_cold |
-| HD3 at 10 MHz, 160 mVpp differential output, maximum gain, with mismatch | <= -45 dBc | -69.28 | -63.16 | -73.61 |  |  | -63.16 | ss_cold sample 5 |
-| HD3 at 10 MHz, 160 mVpp differential output, minimum gain, with mismatch | <= -45 dBc | -65.82 | -60.5 | -73 |  |  | -60.5 | ss_cold sample 6 |
-| HD3 at maximum gain (stretch) | <= -55 dBc | -69.28 | -63.16 | -73.61 |  |  | -63.16 | ss_cold sample 5 |
-| HD3 at minimum gain (stretch) | <= -55 dBc | -65.82 | -60.5 | -73 |  |  | -60.5 | ss_cold sample 6 |
-| Incremental gain ripple at minimum gain over +-100 mV differential input, after trim | <= 1 dB | 0.0684 | 0.1142 | 0.06328 | 0.1118 | 0.1054 | 0.1142 | ss_cold temp=-40 |
-| Minimum gain after trim, distance from typical | <= 1 dB | 0.333 | 0.4395 | 0.7036 | 0.865 | 0.3828 | 0.865 | fs_hot temp=-40 |
-| Input-referred noise at 10 MHz, maximum gain, 200 ohm source included | <= 12 nV/rtHz | 8.273 | 7.663 | 8.529 | 9.417 | 7.211 | 9.417 | fs_hot |
-| Supply power | <= 4.5 mW | 3.789 |  |  |  |  | 3.789 | tt |
-| Phase margin of the common-mode feedback loop | >= 60 deg | 83.51 | 95.14 | 76.72 | 104.6 | 93.24 | 76.72 | ff_hot |
-| Bias settled to 1% after the supply ramp ends, for fast and slow ramps | <= 10 us | 0.8238 | 1.118 | 0.3564 | 0.9389 | 0.969 | 1.118 | ss_cold ramp_us=1 |
-| Model against transistors, gain at five control points, worst difference | <= 0.5 dB | 0.08752 | 0.0817 | 0.0932 | 0.1252 | 0.086 | 0.1252 | fs_hot |
-| Smallest headroom margin of the plan's table, codes 0 and 7, +-50 mV DC on each input, minimum gain | >= 0 mV | 60.2 | 76.8 | 34.04 | 25.35 | 20.34 | 20.34 | sf_cold temp=85 vdd=1.62 vicm=0.5 |
-| Start-up branch current after settling, share of the bias reference | <= 1 % | 0.1203 | 0.00249 | 0.4105 | 0.03642 | 0.0009375 | 0.4105 | ff_hot ramp_us=1 |
-| -3 dB bandwidth at maximum gain, loaded, at both temperature and supply ends, extracted core | >= 60 MHz | 81.77 | 71.08 | 96.92 | 79.3 | 84.82 | 71.08 | ss_cold temp=85 vdd=1.62 |
-| Minimum gain after a trim picked at 27 C and 1.8 V, distance from typical, at both supply and temperature ends | <= 1 dB | 0.5947 | 0.4395 | 0.7036 | 0.865 | 0.459 | 0.865 | fs_hot temp=-40 vdd=1.62 |
-| Incremental gain ripple at minimum gain over +-100 mV differential input, code 4, with mismatch | <= 1 dB | 0.4309 |  |  |  |  | 0.4309 | tt sample 8 |
+| Row | Limit | tt | ss_cold | ff_hot | fs_hot | sf_cold | Worst | Where | Model |
+|---|---|---|---|---|---|---|---|---|---|
+| Gain span of a 10 MHz tone from power-up, whole amplifier, typical corner | >= 12 dB | 13.39 |  |  |  |  | 13.39 | tt |  |
+| Gain span of a 10 MHz tone from power-up, whole amplifier | >= 12 dB | 13.39 | 13.24 | 13.26 | 13.25 | 13.08 | 13.08 | sf_cold |  |
+| Gain monotonic in the control over the supply, temperature and input common-mode ranges | >= 1 | 1 | 1 | 1 | 1 | 1 | 1 | tt temp=-40 vdd=1.62 vicm=0.4 |  |
+| Output common mode from the 0.45 V reference, over the whole gain sweep | <= 30 mV | 3.435 | 3.443 | 3.316 | 9.914 | 3.607 | 9.914 | fs_hot temp=-40 vdd=1.62 vicm=0.4 |  |
+| Gain range, extracted core | >= 12 dB | 13.44 | 12.75 | 13.29 | 13.31 | 13.14 | 12.75 | ss_cold | 12.98 (sf_cold) |
+| Gain range, extracted core (stretch) | >= 15 dB | 13.44 | 12.75 | 13.29 | 13.31 | 13.14 | 12.75 | ss_cold | 12.98 (sf_cold) |
+| Maximum gain, loaded by a second stage, extracted core | >= 18 dB | 20.1 | 18.97 | 21.17 | 19.64 | 19.41 | 18.97 | ss_cold | 18.89 (ss_cold) |
+| -3 dB bandwidth at maximum gain, loaded, extracted core | >= 60 MHz | 83.56 | 74.26 | 97.04 | 79.55 | 88.23 | 74.26 | ss_cold |  |
+| HD3 at 10 MHz, 160 mVpp differential output, maximum gain, with mismatch | <= -45 dBc | -69.28 | -63.16 | -73.61 |  |  | -63.16 | ss_cold sample 5 |  |
+| HD3 at 10 MHz, 160 mVpp differential output, minimum gain, with mismatch | <= -45 dBc | -65.82 | -60.5 | -73 |  |  | -60.5 | ss_cold sample 6 |  |
+| HD3 at maximum gain (stretch) | <= -55 dBc | -69.28 | -63.16 | -73.61 |  |  | -63.16 | ss_cold sample 5 |  |
+| HD3 at minimum gain (stretch) | <= -55 dBc | -65.82 | -60.5 | -73 |  |  | -60.5 | ss_cold sample 6 |  |
+| Incremental gain ripple at minimum gain over +-100 mV differential input, after trim | <= 1 dB | 0.0684 | 0.1142 | 0.06328 | 0.1118 | 0.1054 | 0.1142 | ss_cold temp=-40 |  |
+| Minimum gain after trim, distance from typical | <= 1 dB | 0.333 | 0.4395 | 0.7036 | 0.865 | 0.3828 | 0.865 | fs_hot temp=-40 |  |
+| Input-referred noise at 10 MHz, maximum gain, 200 ohm source included | <= 12 nV/rtHz | 8.273 | 7.663 | 8.529 | 9.417 | 7.211 | 9.417 | fs_hot |  |
+| Supply power | <= 4.5 mW | 3.789 |  |  |  |  | 3.789 | tt |  |
+| Phase margin of the common-mode feedback loop | >= 60 deg | 83.51 | 95.14 | 76.72 | 104.6 | 93.24 | 76.72 | ff_hot |  |
+| Bias settled to 1% after the supply ramp ends, for fast and slow ramps | <= 10 us | 0.8238 | 1.118 | 0.3564 | 0.9389 | 0.969 | 1.118 | ss_cold ramp_us=1 |  |
+| Model against transistors, gain at five control points, worst difference | <= 0.5 dB | 0.08752 | 0.0817 | 0.0932 | 0.1252 | 0.086 | 0.1252 | fs_hot |  |
+| Smallest headroom margin of the plan's table, codes 0 and 7, +-50 mV DC on each input, minimum gain | >= 0 mV | 60.2 | 76.8 | 34.04 | 25.35 | 20.34 | 20.34 | sf_cold temp=85 vdd=1.62 vicm=0.5 |  |
+| Start-up branch current after settling, share of the bias reference | <= 1 % | 0.1203 | 0.00249 | 0.4105 | 0.03642 | 0.0009375 | 0.4105 | ff_hot ramp_us=1 |  |
+| -3 dB bandwidth at maximum gain, loaded, at both temperature and supply ends, extracted core | >= 60 MHz | 81.77 | 71.08 | 96.92 | 79.3 | 84.82 | 71.08 | ss_cold temp=85 vdd=1.62 |  |
+| Minimum gain after a trim picked at 27 C and 1.8 V, distance from typical, at both supply and temperature ends | <= 1 dB | 0.5947 | 0.4395 | 0.7036 | 0.865 | 0.459 | 0.865 | fs_hot temp=-40 vdd=1.62 |  |
+| Incremental gain ripple at minimum gain over +-100 mV differential input, code 4, with mismatch | <= 1 dB | 0.4309 |  |  |  |  | 0.4309 | tt sample 8 |  |
 
 The table was printed by `python3 -m vga.electrical` from that run's figures.
 The gain range stretch row (15 dB) is missed at every corner and both HD3 stretch
@@ -190,12 +190,12 @@ row of the table):
 | fs_hot | 6.332 / 6.457 | 8.117 / 8.233 | 12.274 / 12.254 | 18.052 / 18.084 | 19.638 / 19.551 | 0.13 dB |
 | sf_cold | 6.277 / 6.343 | 6.970 / 7.054 | 12.267 / 12.252 | 19.159 / 19.168 | 19.414 / 19.328 | 0.09 dB |
 
-The model's gain range at code 4 (the table's "same, model" rows) is 0.15 to
-0.21 dB below the transistors' range at code 4, because it reads the minimum gain
-0.07 to 0.13 dB high and the maximum gain 0.08 to 0.09 dB low. The transistors'
-gain range row is the smaller of the code-4 range and the range at the trimmed
-code, which is why it reads 12.75 dB at ss_cold (code 3) against 13.31 dB at
-code 4.
+The model's gain range at code 4 (the table's Model column gives its worst) is
+0.15 to 0.21 dB below the transistors' range at code 4 at each corner, because
+it reads the minimum gain 0.07 to 0.13 dB high and the maximum gain 0.08 to
+0.09 dB low. The transistors' gain range row is the smaller of the code-4 range
+and the range at the trimmed code, which is why it reads 12.75 dB at ss_cold
+(code 3) against 13.31 dB at code 4.
 The fitted parameters of that run:
 
 | Parameter | tt | ss_cold | ff_hot | fs_hot | sf_cold |
