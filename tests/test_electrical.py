@@ -49,6 +49,15 @@ def test_model_column_takes_the_worst_corner_in_both_orders(tmp_path):
         assert "| 8.2 | tt |  |" in text
 
 
+def test_model_column_fails_on_a_missing_figure(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\ngain_range,tt,13.47,dB,schematic\n")
+    values = electrical.read_values(path)
+    model = {"tt": {"model_range_db": 13.29}, "ss_cold": {"model_max_gain_db": 18.9}}
+    with pytest.raises(MeasureError):
+        electrical.table({"gain_range": MINIMUM}, values, model)
+
+
 def test_garbled_or_missing_values_fail(tmp_path):
     with pytest.raises(MeasureError):
         electrical.read_values(tmp_path / "missing.csv")

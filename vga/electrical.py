@@ -69,9 +69,12 @@ def read_model(folder):
 def model_cell(name, row, model):
     """The model's worst figure over the corners, with its corner, for a row that the model reports."""
     figure = MODEL_FIGURES.get(name)
-    entries = [(corner, figures[figure], "model") for corner, figures in model.items() if figure in figures]
-    if not entries:
+    if figure is None or not model:
         return ""
+    missing = [corner for corner, figures in model.items() if figure not in figures]
+    if missing:
+        raise measure.MeasureError(f"model bench log of {', '.join(missing)} has no {figure}")
+    entries = [(corner, figures[figure], "model") for corner, figures in model.items()]
     corner, value, _ = worst(row, entries)
     return f"{value:.4g} ({corner})"
 
