@@ -427,6 +427,13 @@ the pair's drain rather than lowering it. A testbench run with a resistor-biased
 cascode found the operating point with the pair's drains pulled above vdd and the
 cascode off, which is a second, dead state as well.
 
+Two other changes failed in the router testbench. A plain pfet_01v8 pair
+clears the 0.30 V case (0.004 % left) but puts rs at 1.73 V at ss -40 C, 1.62 V
+and a 0.60 V common mode, above the supply. A bottom mirror at L = 1 um with the
+same W/L lowered ngate by only 10 mV, because the shorter lvt device has a
+higher V_th in this kit (V_GS 0.563 V at 10/1 um against 0.535 V at 20/2 um,
+fs 85 C, 13 uA).
+
 The fix now in the router works on both sides of the margin. The pair units go
 from 25/1 to 8/1 um, so the same current runs at three times the density and V_SG
 rises by about 40 mV, and the sense diodes and cut-off units go from 1/1 to 4/1 um
@@ -494,3 +501,12 @@ shares. The worst difference fell to 0.09 dB at tt and 0.13 dB over the corners.
 The router law fit also missed by 2.4 % at fs_hot, where the maximum-gain end
 rounds off more slowly than the minimum-gain end. The ramp now has a corner
 parameter for each end.
+
+Crossing script expecting a removed figure
+------------------------------------------
+
+`make crossings` reported the router as failed at every crossing, because
+bench/blocks/crossings.py still required pair_residual_n_pct, which the router
+testbench stopped printing when the degenerated pair came in. It now requires
+margin_pair, which the testbench prints, and every block passes at the four
+crossings.

@@ -132,8 +132,8 @@ Run the unit tests of the measurement code:
 
     make test
 
-`.ci/run` (unit tests, layout, both sign-off runs) took 32 minutes on 8 cores on a clean
-clone of f83616e, against the 30 minutes that CI aims at. The gain, trim and hd3
+`.ci/run` (unit tests, layout, both sign-off runs) took 27 minutes on 8 cores on a clean
+clone of 8ad8a33, against the 30 minutes that CI aims at. The gain, trim and hd3
 benches take most of it.
 
 `make signoff` builds the core layout first (`make layout`, which needs Magic) and then

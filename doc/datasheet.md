@@ -180,7 +180,7 @@ the drains split by 20 mV). The bench then compares the model's gain at 1 MHz wi
 the whole amplifier's at -300, -150, 0, +150 and +300 mV.
 
 Agreement at 1 MHz in the whole sign-off run, transistors / model in dB (model
-row of the table):
+row of the table), read from each corner's model bench log of that run:
 
 | Corner | -300 mV | -150 mV | 0 mV | +150 mV | +300 mV | Worst difference |
 |---|---|---|---|---|---|---|
