@@ -1,4 +1,4 @@
-.param vc=0.3 vc_after=vc step_at=1 stairs_start=1 b2=1 b1=0 b0=0
+.param vc=0.3 vc_after=vc step_at=1 b2=1 b1=0 b0=0
 
 * SOURCE
 rsourcep sigp inp 100
@@ -9,12 +9,8 @@ xdut vdd 0 inp inn outp outn vcp vcn vref trim2 trim1 trim0 vga
 
 * CONTROL AND REFERENCE
 * One source sets the differential control. In a transient it may step once, at
-* step_at to vc_after. From stairs_start it also falls in 5 mV steps, one every
-* 2 us, with edges smoothed over 0.1 us, until it has fallen by 600 mV.
-vcontrol controlstep 0 dc {vc} pwl(0 {vc} {step_at} {vc} {step_at + 50n} {vc_after})
-bcontrolstairs controldiff controlstep v = time < stairs_start ? 0 :
-+ -0.005*min(max(floor((time - stairs_start)/2u) - 0.5
-+ + 0.5*tanh(20*((time - stairs_start)/2u - floor((time - stairs_start)/2u) - 0.25)), 0), 120)
+* step_at to vc_after. The gain bench replaces its waveform with a sweep.
+vcontrol controldiff 0 dc {vc} pwl(0 {vc} {step_at} {vc} {step_at + 50n} {vc_after})
 vcontrolcm controlcm 0 0.45
 econtrolp controlp controlcm controldiff 0 0.5
 econtroln controln controlcm controldiff 0 -0.5

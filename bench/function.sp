@@ -11,10 +11,11 @@ vsign sign 0 dc 0.45 sin(0.45 -5m 10meg)
 
 .control
 set num_threads=1
+option klu
 alterparam vc_after = -0.3
 alterparam step_at = 4u
 reset
-tran 1n 6u 0 1n uic
+tran 2.5n 6u 0 2.5n uic
 let vout = v(outp) - v(outn)
 meas tran swing_max_gain pp vout from=3.5u to=4u
 meas tran swing_min_gain pp vout from=5.5u to=6u

@@ -13,14 +13,15 @@ vsign sign 0 dc 0.45 sin(0.45 -2m 10meg)
 
 .control
 set num_threads=1
-tran 1n 1u
+option klu
+tran 5n 1u 0 5n
 meas tran current_max_gain avg i(vdd) from=0.5u to=1u
 meas tran current_load avg i(vddl) from=0.5u to=1u
 let max_gain_mw = -1000*supply*current_max_gain
 let load_stage_mw = -1000*supply*current_load
 alterparam vc=-0.3
 reset
-tran 1n 1u
+tran 5n 1u 0 5n
 meas tran current_min_gain avg i(vdd) from=0.5u to=1u
 let min_gain_mw = -1000*supply*current_min_gain
 let supply_mw = max(tran1.max_gain_mw, min_gain_mw)

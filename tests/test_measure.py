@@ -267,45 +267,67 @@ def test_ripple_inverted_output_fails():
         measure.ripple_db(vin, -2 * vin, 0.1)
 
 
-# TONE SWEEP
+# QUASI-STATIC SWEEP
 
-def _stairs(gains_db, pitch=2e-6, start=2e-6, drift=0.0):
-    time = np.sort(np.concatenate([np.linspace(0, start + len(gains_db) * pitch, 40001),
-                                   np.random.default_rng(3).uniform(0, start + len(gains_db) * pitch, 3000)]))
-    vin = 2e-3 * np.sin(2 * np.pi * 1e6 * time)
-    slot = np.clip(((time - start + pitch / 2) // pitch).astype(int), 0, len(gains_db) - 1)
-    vout = 10 ** (np.asarray(gains_db)[slot] / 20) * vin + 0.3 + drift * time
-    return time, vin, vout
-
-
-def test_tone_gain_known_steps():
-    gains = [20.0, 14.0, 8.0]
-    time, vin, vout = _stairs(gains)
-    measured = measure.tone_gain(time, vin, vout, 1e6, 2e-6, 3, 2e-6)
-    assert measured == pytest.approx(gains, abs=0.002)
+def _ramps(gain_of, amplitude=0.005, lag=0.0, offset=0.0):
+    """Control down from +0.32 to -0.32 V under +amplitude, then back up under -amplitude, with a control lag."""
+    time = np.linspace(0, 140e-6, 2801)
+    control = np.interp(time, [0, 2e-6, 66e-6, 68e-6, 132e-6, 140e-6], [0.32, 0.32, -0.32, -0.32, 0.32, 0.32])
+    rate = np.gradient(control, time)
+    seen = control + lag * np.sign(-rate) * (np.abs(rate) > 0)
+    vin = np.where(time < 67e-6, amplitude, -amplitude)
+    vout = gain_of(seen) * vin + offset
+    return time, control, vin, vout
 
 
-def test_tone_gain_ignores_drift():
-    time, vin, vout = _stairs([12.0, 12.0], drift=2e3)
-    assert measure.tone_gain(time, vin, vout, 1e6, 2e-6, 2, 2e-6) == pytest.approx([12.0, 12.0], abs=0.002)
+def _law(control):
+    return 10 ** ((13 + 20 * np.tanh(control / 0.1) / 2) / 20)
 
 
-def test_tone_gain_short_record_fails():
-    time, vin, vout = _stairs([12.0, 12.0])
+def test_sweep_gain_known_law():
+    time, control, vin, vout = _ramps(_law, offset=0.3)
+    levels = np.round(0.3 - 0.005 * np.arange(121), 6)
+    gains, down, up = measure.sweep_gain(time, control, vin, vout, levels)
+    assert gains == pytest.approx(20 * np.log10(_law(levels)), abs=2e-3)
+    assert np.all(down < 67e-6) and np.all(up > 67e-6)
+
+
+def test_sweep_gain_cancels_lag():
+    time, control, vin, vout = _ramps(_law, lag=0.002)
+    levels = np.array([0.1, 0.0, -0.1])
+    gains, _, _ = measure.sweep_gain(time, control, vin, vout, levels)
+    assert gains == pytest.approx(20 * np.log10(_law(levels)), abs=0.02)
+
+
+def test_sweep_gain_inverted_output_fails():
+    time, control, vin, vout = _ramps(_law)
     with pytest.raises(MeasureError):
-        measure.tone_gain(time, vin, vout, 1e6, 2e-6, 5, 2e-6)
+        measure.sweep_gain(time, control, vin, -vout, [0.0])
 
 
-def test_tone_gain_no_tone_fails():
-    time, vin, vout = _stairs([12.0])
+def test_sweep_gain_one_sign_fails():
+    time, control, vin, vout = _ramps(_law)
     with pytest.raises(MeasureError):
-        measure.tone_gain(time, vin * 0, vout, 1e6, 2e-6, 1, 2e-6)
+        measure.sweep_gain(time, control, np.abs(vin), vout, [0.0])
 
 
-def test_period_means():
-    time = np.linspace(0, 10e-6, 5001)
-    signal = np.where(time < 4e-6, 1.0, 3.0) + 0.5 * np.sin(2 * np.pi * 1e6 * time)
-    assert measure.period_means(time, signal, 1e6, 1e-6, 2, 4e-6) == pytest.approx([1.0, 3.0], abs=1e-3)
+def test_sweep_gain_level_outside_fails():
+    time, control, vin, vout = _ramps(_law)
+    with pytest.raises(MeasureError):
+        measure.sweep_gain(time, control, vin, vout, [0.4])
+
+
+def test_ramp_times_reads_held_end_last():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    control = np.array([0.3, 0.3, 0.0, -0.3, -0.3])
+    assert measure.ramp_times(time, control, [0.3, 0.15, -0.3], falling=True) == pytest.approx([1.0, 1.5, 4.0])
+    assert measure.ramp_times(time, -control, [-0.3, 0.15], falling=False) == pytest.approx([1.0, 2.5])
+
+
+def test_ramp_times_wrong_direction_fails():
+    time = np.array([0.0, 1.0, 2.0])
+    with pytest.raises(MeasureError):
+        measure.ramp_times(time, np.array([-0.3, 0.0, 0.3]), [0.0], falling=True)
 
 
 def test_worst_difference_picks_largest_either_order():

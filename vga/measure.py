@@ -230,47 +230,63 @@ def ripple_db(input_voltage, output_voltage, span):
     return float(gain.max() - gain.min())
 
 
-def tone_gain(time, input_voltage, output_voltage, frequency, start, periods, pitch=None):
-    """Gain in dB of a small tone over each of a run of whole periods, one period every pitch seconds.
+def ramp_times(time, control, levels, falling, tolerance=1e-6):
+    """Time at which a one-way ramp of the control last stands at or beyond each level.
 
-    Each period is resampled onto a uniform grid and fitted with a sine, a cosine, an
-    offset and a slope, so a slow drift of the operating point leaves the amplitude alone."""
-    time = _vector(time, "time", 16)
+    The ramp is read from the control's far end on (its highest point for a falling ramp),
+    and the control may hold still at either end. For a falling ramp a level is left when the
+    control drops below it, so a level held at the bottom end is read at the end of the hold,
+    after it has settled; a rising ramp is read the same way with the signs turned."""
+    time = _vector(time, "time", 3)
+    control = _vector(control, "control", time.size)
+    levels = _vector(levels, "levels", 1)
+    if control.size != time.size or np.any(np.diff(time) <= 0):
+        raise MeasureError("time and control do not pair up")
+    if not falling:
+        control, levels = -control, -levels
+    start = int(np.argmax(control))
+    time, control = time[start:], control[start:]
+    if control.size < 2 or np.any(np.diff(control) > tolerance):
+        raise MeasureError(f"control is not a {'falling' if falling else 'rising'} ramp")
+    if levels.max() > control[0] + tolerance or levels.min() < control[-1] - tolerance:
+        raise MeasureError("a level lies outside the ramp")
+    times = np.empty(levels.size)
+    for index, level in enumerate(levels):
+        last = int(np.nonzero(control >= level - tolerance)[0][-1])
+        if last == control.size - 1 or control[last] <= level:
+            times[index] = time[last]
+            continue
+        fraction = (control[last] - level) / (control[last] - control[last + 1])
+        times[index] = time[last] + fraction * (time[last + 1] - time[last])
+    return times
+
+
+def sweep_gain(time, control, input_voltage, output_voltage, levels):
+    """Gain in dB at each control level from a ramp down under a positive DC input and a ramp back up under a negative one.
+
+    Returns the gains and the times read on the falling and the rising ramp. Samples taken
+    while the input changes sign are left out."""
+    time = _vector(time, "time", 6)
     size = time.size
+    control = _vector(control, "control", size)
     input_voltage = _vector(input_voltage, "input", size)
     output_voltage = _vector(output_voltage, "output", size)
-    if not input_voltage.size == output_voltage.size == size or np.any(np.diff(time) <= 0):
-        raise MeasureError("time, input and output do not pair up")
-    period = 1.0 / frequency
-    pitch = period if pitch is None else pitch
-    if pitch < period or start < time[0] or start + (periods - 1) * pitch + period > time[-1] * (1 + 1e-9):
-        raise MeasureError(f"record does not hold {periods} periods from {start:.3g} s")
-    count = 64
-    phase = 2 * np.pi * np.arange(count) / count
-    basis = np.column_stack([np.sin(phase), np.cos(phase), np.ones(count), phase - np.pi])
-    gains = np.empty(periods)
-    for index in range(periods):
-        grid = start + index * pitch + np.arange(count) * (period / count)
-        amplitude = []
-        for signal in (input_voltage, output_voltage):
-            coefficients, *_ = np.linalg.lstsq(basis, np.interp(grid, time, signal), rcond=None)
-            amplitude.append(np.hypot(coefficients[0], coefficients[1]))
-        if amplitude[0] <= 0 or amplitude[1] <= 0:
-            raise MeasureError(f"no tone in period {index}")
-        gains[index] = 20 * np.log10(amplitude[1] / amplitude[0])
-    return gains
-
-
-def period_means(time, signal, frequency, start, periods, pitch=None):
-    """Mean of a signal over each of a run of whole periods, one period every pitch seconds."""
-    time = _vector(time, "time", 16)
-    signal = _vector(signal, "signal", time.size)
-    period = 1.0 / frequency
-    pitch = period if pitch is None else pitch
-    if pitch < period or start < time[0] or start + (periods - 1) * pitch + period > time[-1] * (1 + 1e-9):
-        raise MeasureError(f"record does not hold {periods} periods from {start:.3g} s")
-    offsets = np.arange(64) * (period / 64)
-    return np.array([np.interp(start + index * pitch + offsets, time, signal).mean() for index in range(periods)])
+    if not control.size == input_voltage.size == output_voltage.size == size:
+        raise MeasureError("time, control, input and output do not pair up")
+    high, low = input_voltage.max(), input_voltage.min()
+    if not high > 0 > low:
+        raise MeasureError("the input does not take both signs")
+    positive = np.nonzero(np.abs(input_voltage - high) <= 0.01 * high)[0]
+    negative = np.nonzero(np.abs(input_voltage - low) <= 0.01 * abs(low))[0]
+    if positive[-1] >= negative[0] or np.any(np.diff(positive) != 1) or np.any(np.diff(negative) != 1):
+        raise MeasureError("the input must hold positive, then negative, once each")
+    down = ramp_times(time[positive], control[positive], levels, falling=True)
+    up = ramp_times(time[negative], control[negative], levels, falling=False)
+    rise = np.interp(down, time, output_voltage) - np.interp(up, time, output_voltage)
+    step = np.interp(down, time, input_voltage) - np.interp(up, time, input_voltage)
+    if np.any(rise <= 0):
+        raise MeasureError("the output does not follow the input at every level")
+    return 20 * np.log10(rise / step), down, up
 
 
 def worst_difference(control, gain_db, spot_control, spot_gain_db, tolerance=1e-6):

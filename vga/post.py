@@ -2,6 +2,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from vga import measure, trim
 
 HD3_FREQUENCY = 10e6
@@ -9,10 +11,10 @@ HD3_PERIODS = 4
 AGREEMENT_DB = 0.05
 BIAS_ON_CURRENT = 1e-6
 NOISE_BAND = 0.2e6
-SWEEP_TONE = 1e6
-SWEEP_START = 2e-6
-SWEEP_PITCH = 2e-6
-SWEEP_STEPS = 121
+SWEEP_LEVELS = np.round(0.3 - 0.005 * np.arange(121), 6)
+STATE_LARGE = 0.05
+MARGIN_TERMS = ["source", "top", "topb", "bottom", "bottomb", "router", "load", "sink", "cmfb",
+                *(f"tail{k}" for k in range(12))]
 
 
 def _folder():
@@ -24,29 +26,85 @@ def _say(name, value):
     print(f"{name} = {value:.6g}")
 
 
-def gain(folder):
+def _states(folder):
+    """Rows of gain_states.txt: name, trim code, DC input and the time at which each state is read."""
+    path = folder / "gain_states.txt"
+    try:
+        lines = path.read_text().split("\n")
+    except OSError as error:
+        raise measure.MeasureError(f"{path}: {error.strerror}") from error
+    if lines[0].split() != ["name", "code", "input", "time"]:
+        raise measure.MeasureError(f"{path}: no header")
+    states = []
+    for line in filter(str.strip, lines[1:]):
+        words = line.split()
+        try:
+            states.append((words[0], int(float(words[1])), float(words[2]), float(words[3])))
+        except (IndexError, ValueError):
+            raise measure.MeasureError(f"{path}: unparsed line {line!r}") from None
+    return states
+
+
+def _code_gains(states, prefix, time, vin, vout):
+    """Gain in dB at each trim code from the states read under both small inputs."""
+    readings = {}
+    for name, code, level, when in states:
+        if name.startswith(prefix) and name[len(prefix):].isdigit() and abs(level) < STATE_LARGE:
+            readings.setdefault(code, {})[level > 0] = (np.interp(when, time, vin), np.interp(when, time, vout))
+    gains = {}
+    for code, pair in readings.items():
+        if set(pair) != {True, False}:
+            raise measure.MeasureError(f"code {code} is not read under both inputs")
+        rise = pair[True][1] - pair[False][1]
+        if rise <= 0:
+            raise measure.MeasureError(f"code {code}: the output does not follow the input")
+        gains[code] = float(20 * np.log10(rise / (pair[True][0] - pair[False][0])))
+    return gains
+
+
+def law(folder):
+    """Control levels and the quasi-static gain in dB at each, from a gain bench run."""
     sweep = measure.read_table(folder / "gain_sweep.txt", ["time", "vin", "vout", "cm_mv", "control"])
+    ends = [when for name, _, _, when in _states(folder) if name == "sweep_end"]
+    if len(ends) != 1:
+        raise measure.MeasureError("gain_states.txt has no single sweep_end")
+    inside = sweep["time"] <= ends[0]
+    table = {name: values[inside] for name, values in sweep.items()}
+    gains, down, up = measure.sweep_gain(table["time"], table["control"], table["vin"], table["vout"], SWEEP_LEVELS)
+    common_mode = (np.interp(down, table["time"], table["cm_mv"]) + np.interp(up, table["time"], table["cm_mv"])) / 2
+    return SWEEP_LEVELS, gains, common_mode
+
+
+def gain(folder):
+    control, incremental, common_mode = law(folder)
+    states = _states(folder)
+    sweep = measure.read_table(folder / "gain_sweep.txt", ["time", "vin", "vout"])
     spot = measure.read_table(folder / "gain_ac.txt", ["vc", "gain_db"])
-    codes = measure.read_table(folder / "gain_codes.txt", ["code", "search_db", "min_gain_db"])
-    arguments = (SWEEP_TONE, SWEEP_START, SWEEP_STEPS, SWEEP_PITCH)
-    incremental = measure.tone_gain(sweep["time"], sweep["vin"], sweep["vout"], *arguments)
-    control = measure.period_means(sweep["time"], sweep["control"], *arguments)
-    common_mode = measure.period_means(sweep["time"], sweep["cm_mv"], *arguments)
     agreement = measure.worst_difference(control, incremental, spot["vc"], spot["gain_db"])
     if agreement > AGREEMENT_DB:
-        raise measure.MeasureError(f"tone sweep and 1 MHz AC differ by {agreement:.3f} dB")
-    sweep_range = measure.gain_range(spot["gain_db"])
-    if sorted(int(code) for code in codes["code"]) != list(range(8)):
-        raise measure.MeasureError(f"trim codes {list(codes['code'])} in place of 0 to 7")
-    search = {int(code): gain for code, gain in zip(codes["code"], codes["search_db"])}
-    code = measure.pick_code(search, trim.target_db())
-    maximum = max(zip(spot["vc"], spot["gain_db"]))[1]
-    trimmed_range = float(maximum - codes["min_gain_db"][list(codes["code"]).index(code)])
-    _say("ac_tone_difference_db", agreement)
-    _say("range_code4_db", sweep_range)
-    _say("range_trimmed_db", trimmed_range)
-    _say("trimmed_code", code)
-    _say("range_db", min(sweep_range, trimmed_range))
+        raise measure.MeasureError(f"quasi-static sweep and 1 MHz AC differ by {agreement:.3f} dB")
+    _say("ac_sweep_difference_db", agreement)
+    code4_range = measure.gain_range(spot["gain_db"])
+    _say("range_code4_db", code4_range)
+
+    # Trimmed range, in the runs that hold the trim search
+    if any(name.startswith("search") for name, *_ in states):
+        search_table = measure.read_table(folder / "gain_search.txt", ["time", "vin", "vout"])
+        search = _code_gains(states, "search", search_table["time"], search_table["vin"], search_table["vout"])
+        run_codes = _code_gains(states, "state", sweep["time"], sweep["vin"], sweep["vout"])
+        for found in (search, run_codes):
+            if sorted(found) != list(range(8)):
+                raise measure.MeasureError(f"trim codes {sorted(found)} in place of 0 to 7")
+        low_end = min(zip(spot["vc"], spot["gain_db"]))[1]
+        if abs(run_codes[4] - low_end) > AGREEMENT_DB:
+            raise measure.MeasureError(f"code-4 state and 1 MHz AC differ by {abs(run_codes[4] - low_end):.3f} dB")
+        code = measure.pick_code(search, trim.target_db())
+        maximum = max(zip(spot["vc"], spot["gain_db"]))[1]
+        trimmed_range = float(maximum - run_codes[code])
+        _say("range_trimmed_db", trimmed_range)
+        _say("trimmed_code", code)
+        _say("range_db", min(code4_range, trimmed_range))
+
     _say("monotonic", measure.monotonic(control, incremental))
     _say("cm_err_mv", float(abs(common_mode).max()))
     span, slope = measure.control_law(control, incremental, full_scale=0.3)
@@ -56,13 +114,23 @@ def gain(folder):
     _say("end_change_max_gain_db", top)
     _say("end_change_min_gain_db", bottom)
 
+    # Headroom at the large-input states
+    terms = measure.read_table(folder / "gain_margins.txt", ["time", *MARGIN_TERMS])
+    cases = [when for name, _, level, when in states if name.startswith("state") and abs(level) >= STATE_LARGE]
+    if len(cases) != 4:
+        raise measure.MeasureError(f"{len(cases)} headroom cases in place of 4")
+    smallest = min((float(np.interp(when, terms["time"], terms[term])), term) for when in cases for term in MARGIN_TERMS)
+    print(f"smallest headroom term: {smallest[1]}")
+    _say("margin_mv", 1000 * smallest[0])
+
 
 def bw(folder):
     response = measure.read_table(folder / "bw_response.txt", ["frequency", "gain_db"])
     _say("max_gain_db", response["gain_db"][0])
     _say("bw_mhz", measure.f3db(response["frequency"], response["gain_db"]) / 1e6)
-    low = measure.read_table(folder / "bw_min_response.txt", ["frequency", "gain_db"])
-    _say("min_gain_bw_mhz", measure.f3db(low["frequency"], low["gain_db"]) / 1e6)
+    if os.environ.get("SIGNOFF_DETAIL", "1") != "0":
+        low = measure.read_table(folder / "bw_min_response.txt", ["frequency", "gain_db"])
+        _say("min_gain_bw_mhz", measure.f3db(low["frequency"], low["gain_db"]) / 1e6)
 
 
 def hd3(folder):

@@ -188,10 +188,7 @@ def _footnote(runs):
 # GAIN CONTROL
 
 def gain_law(folder):
-    sweep = measure.read_table(Path(folder) / "gain_sweep.txt", ["time", "vin", "vout", "control"])
-    arguments = (post.SWEEP_TONE, post.SWEEP_START, post.SWEEP_STEPS, post.SWEEP_PITCH)
-    gain = measure.tone_gain(sweep["time"], sweep["vin"], sweep["vout"], *arguments)
-    control = measure.period_means(sweep["time"], sweep["control"], *arguments)
+    control, gain, _ = post.law(Path(folder))
     return control, gain
 
 
@@ -231,7 +228,7 @@ def plot_gain(outputs, path):
     if len(codes) != 1:
         raise SheetError(f"gain runs at trim codes {sorted(codes)}")
     gain_axes.set_ylabel("gain (dB)")
-    gain_axes.set_title(f"Gain against control, {post.SWEEP_TONE / 1e6:g} MHz tone, trim code {codes.pop()}",
+    gain_axes.set_title(f"Gain against control, quasi-static, trim code {codes.pop()}",
                         fontsize=10)
     gain_axes.legend(fontsize=7)
     slope_axes.set_ylabel("slope (dB/V)")
