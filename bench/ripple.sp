@@ -6,7 +6,7 @@ ripple: incremental gain ripple at minimum gain over +-100 mV, code 4, under mis
 
 vdd vdd 0 {vdd}
 vddl vddl 0 {vdd}
-vdifference difference 0 dc 0
+vdifference difference 0 dc -0.11 pwl(0 -0.11 1u -0.11 11u 0.11)
 vcommon common 0 0.45
 esignalp sigp common difference 0 0.5
 esignaln sign common difference 0 -0.5
@@ -15,7 +15,12 @@ esignaln sign common difference 0 -0.5
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-dc vdifference -0.1 0.1 0.005
+option klu
+
+* INPUT RAMP
+* A DC sweep would start every point from a cold operating point in sign-off's
+* ngspice, so the input ramps slowly in a transient instead.
+tran 0.1u 11u 0 0.1u
 let vin = v(difference)
 let vout = v(outp) - v(outn)
 wrdata ripple.txt vin vout

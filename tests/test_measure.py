@@ -425,3 +425,34 @@ def test_read_table_garbled(tmp_path):
 def test_read_table_missing_file(tmp_path):
     with pytest.raises(MeasureError):
         measure.read_table(tmp_path / "absent.txt", ["vc"])
+
+
+# RAMP RIPPLE
+
+def _input_ramp():
+    time = np.linspace(0, 11e-6, 1101)
+    return np.interp(time, [0, 1e-6, 11e-6], [-0.11, -0.11, 0.11])
+
+
+def test_ramp_ripple_known_curvature():
+    vin = _input_ramp()
+    vout = 2 * vin * (1 + vin ** 2)
+    assert measure.ramp_ripple_db(vin, vout, 0.1) == pytest.approx(20 * np.log10(1.03), abs=0.02)
+
+
+def test_ramp_ripple_flat_is_zero():
+    vin = _input_ramp()
+    assert measure.ramp_ripple_db(vin, 3 * vin + 0.4, 0.1) == pytest.approx(0, abs=1e-9)
+
+
+def test_ramp_ripple_short_ramp_fails():
+    vin = _input_ramp() * 0.5
+    with pytest.raises(MeasureError):
+        measure.ramp_ripple_db(vin, 2 * vin, 0.1)
+
+
+def test_ramp_ripple_falling_input_fails():
+    vin = _input_ramp()
+    vin[600] = vin[598]
+    with pytest.raises(MeasureError):
+        measure.ramp_ripple_db(vin, 2 * vin, 0.1)

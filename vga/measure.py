@@ -230,6 +230,26 @@ def ripple_db(input_voltage, output_voltage, span):
     return float(gain.max() - gain.min())
 
 
+def ramp_ripple_db(input_voltage, output_voltage, span, pitch=0.005):
+    """Ripple of the incremental gain over a rising input ramp, read on a grid of the given pitch.
+
+    The ramp is taken from the last sample at the input's lowest value to the first at its highest."""
+    input_voltage = _vector(input_voltage, "input", 20)
+    output_voltage = _vector(output_voltage, "output", input_voltage.size)
+    if output_voltage.size != input_voltage.size:
+        raise MeasureError("input and output differ in length")
+    start = input_voltage.size - 1 - int(np.argmin(input_voltage[::-1]))
+    stop = int(np.argmax(input_voltage))
+    vin, vout = input_voltage[start:stop + 1], output_voltage[start:stop + 1]
+    if vin.size < 20 or np.any(np.diff(vin) <= 0):
+        raise MeasureError("the input is not a rising ramp of 20 points or more")
+    steps = int(round(span / pitch))
+    grid = np.arange(-steps, steps + 1) * pitch
+    if vin[0] > grid[0] + 1e-9 or vin[-1] < grid[-1] - 1e-9:
+        raise MeasureError(f"ramp does not cover +-{span} V")
+    return ripple_db(grid, np.interp(grid, vin, vout), span)
+
+
 def ramp_times(time, control, levels, falling, tolerance=1e-6):
     """Time at which a one-way ramp of the control last stands at or beyond each level.
 

@@ -140,8 +140,8 @@ def hd3(folder):
 
 
 def ripple(folder):
-    record = measure.read_table(folder / "ripple.txt", ["vin", "vout"])
-    _say("ripple_db", measure.ripple_db(record["vin"], record["vout"], trim.RIPPLE_SPAN))
+    record = measure.read_table(folder / "ripple.txt", ["time", "vin", "vout"])
+    _say("ripple_db", measure.ramp_ripple_db(record["vin"], record["vout"], trim.RIPPLE_SPAN))
 
 
 def startup(folder):
