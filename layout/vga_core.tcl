@@ -16,7 +16,7 @@ set rd_l 26
 # Slot s (left to right) holds pair k = [lindex $order s]. This order cancels a
 # linear gradient in the offset series, which vga.placement checks on the drawn cell.
 set order {9 0 8 3 11 1 4 10 2 7 5 6}
-set slot_w 6.6
+set slot_w 7.16
 set tail_y 5.5
 set pair_y 16
 set load_y 25.4
@@ -101,6 +101,8 @@ set load [list w [expr {$load_w / $load_nf}] l $load_l nf $load_nf guard 1 topc 
 set resistor sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $rd_w]]
 set finger [expr {$pair_l + 0.29}]
 set half_pitch [expr {$pair_nf * $finger}]
+set island_gap 0.27
+set island [expr {2 * $half_pitch + 0.29}]
 set half_h [expr {$pair_w / $pair_nf / 4.0}]
 set half_x [expr {[strip 0 $pair_l $pair_nf $pair_nf] + 0.16}]
 set tail_h [expr {$tail_w / $tail_nf / 2.0}]
@@ -115,7 +117,7 @@ set centre [expr {$array_end / 2}]
 # so its body can follow its tail. The holes are 0.34 um clear of the pair's
 # diffusion, and the n-well walls between them take the rest of the slot. A
 # dummy pocket at each end gives the outer pairs the same neighbours as the rest.
-set pocket_x [expr {2 * $half_pitch + 0.145}]
+set pocket_x [expr {$island_gap / 2 + $island}]
 set hole_x [expr {$pocket_x + 0.34}]
 set wall [expr {$slot_w - 2 * $hole_x}]
 set dummy_x [expr {$wall / 2 + 0.34 + $half_pitch / 2 + 0.145}]
@@ -145,11 +147,14 @@ for {set slot 0} {$slot <= 12} {incr slot} {
 }
 
 # PAIRS AND TAILS
-# Slot s holds the halves A B B A on one diffusion, neighbours sharing a source
-# strip, with the tail under the slot centre. Every gate has a contact at both
-# ends. The A gates join on a metal 2 strap on top and a metal 1 strap below,
-# the B gates on metal 1 straps over both rows of pads, and metal 3 links each
-# net's top and bottom.
+# Slot s holds two islands of diffusion, halves A B and B A, with the tail under
+# the slot centre. Each island is its own mirror image with A and B exchanged,
+# so every finger of A has a finger of B with the same diffusion on either side,
+# and the kit's stress model gives both sides the same threshold. Within an
+# island neighbours share a source strip. Every gate has a contact at both ends.
+# The outer halves' gates join on a metal 2 strap on top and a metal 1 strap
+# below, the inner halves' gates on metal 1 straps over both rows of pads, and
+# metal 3 links each net's top and bottom.
 set dp_y [expr {$pair_y + 0.55}]
 set dn_y [expr {$pair_y + 2.2}]
 set tail_bus_y [expr {$pair_y - 1.5}]
@@ -166,24 +171,44 @@ proc tail_device {name x} {
     set x1 [strip $x $tail_l $tail_nf [expr {$tail_nf - 1}]]
     rect m2 [expr {$x0 - 0.2}] [expr {$tail_drain_y - 0.2}] [expr {$x1 + 0.2}] [expr {$tail_drain_y + 0.2}]
 }
+
+# Strips from the slot centre, left to right: source, outer drain, source,
+# inner drain, source on the left island, then its mirror image on the right
+set strips {}
+for {set i 0} {$i <= 4} {incr i} {
+    lappend strips [expr {-($island_gap / 2 + 0.145 + (4 - $i) * $finger)}]
+}
+for {set i 0} {$i <= 4} {incr i} {
+    lappend strips [expr {$island_gap / 2 + 0.145 + $i * $finger}]
+}
+
 for {set slot 0} {$slot < 12} {incr slot} {
     set k [lindex $order $slot]
     set xc [expr {($slot + 0.5) * $slot_w}]
-    foreach j {0 1 2 3} name [list xpa${k}_1 xpb${k}_1 xpb${k}_2 xpa${k}_2] {
-        device $name sky130_fd_pr__nfet_01v8 [expr {$xc + ($j - 1.5) * $half_pitch}] $pair_y $half
+    set outer a
+    set inner b
+    set net(a) dn
+    set net(b) dp
+    set gate_net(a) ta$k
+    set gate_net(b) tb[expr {11 - $k}]
+    foreach s {1 3 6 8} name [list xp${outer}${k}_1 xp${inner}${k}_1 xp${inner}${k}_2 xp${outer}${k}_2] {
+        device $name sky130_fd_pr__nfet_01v8 [expr {$xc + [lindex $strips $s]}] $pair_y $half
     }
-    for {set s 0} {$s <= 8} {incr s} {
-        set x [expr {$xc + ($s - 4) * $finger}]
-        if {$s % 2 == 0} {
-            via1 $x $tail_bus_y
-        } else {
-            via1 $x [expr {$s == 1 || $s == 7 ? $dn_y : $dp_y}]
+    foreach s {0 1 2 3 4 5 6 7 8 9} offset $strips {
+        set x [expr {$xc + $offset}]
+        switch $s {
+            1 - 8 {via1 $x [expr {$net($outer) eq "dn" ? $dn_y : $dp_y}]}
+            3 - 6 {via1 $x [expr {$net($inner) eq "dn" ? $dn_y : $dp_y}]}
+            default {via1 $x $tail_bus_y}
         }
-        if {$s < 8} {set gate($s) [expr {$x + $finger / 2}]}
     }
-    rect m2 [expr {$xc - 4 * $finger - 0.2}] [expr {$tail_bus_y - 0.2}] [expr {$xc + 4 * $finger + 0.2}] [expr {$tail_bus_y + 0.2}]
+    for {set f 0} {$f < 8} {incr f} {
+        set s [expr {$f < 4 ? $f : $f + 1}]
+        set gate($f) [expr {$xc + ([lindex $strips $s] + [lindex $strips [expr {$s + 1}]]) / 2}]
+    }
+    rect m2 [expr {$xc + [lindex $strips 0] - 0.2}] [expr {$tail_bus_y - 0.2}] [expr {$xc + [lindex $strips 9] + 0.2}] [expr {$tail_bus_y + 0.2}]
 
-    # A gates, fingers 0 1 6 7
+    # Outer gates, fingers 0 1 6 7
     foreach {f0 f1} {0 1 6 7} {
         set x0 [expr {$gate($f0) - 0.145}]
         set x1 [expr {$gate($f1) + 0.145}]
@@ -194,7 +219,7 @@ for {set slot 0} {$slot < 12} {incr slot} {
     set x0 [expr {($gate(0) + $gate(1)) / 2 - 0.2}]
     set x1 [expr {($gate(6) + $gate(7)) / 2 + 0.2}]
     rect m2 $x0 [expr {$strap_y - 0.2}] $x1 [expr {$strap_y + 0.2}]
-    pin ta$k m2 $x0 [expr {$strap_y - 0.2}] $x1 [expr {$strap_y + 0.2}]
+    pin $gate_net($outer) m2 $x0 [expr {$strap_y - 0.2}] $x1 [expr {$strap_y + 0.2}]
     rect m1 [expr {$gate(0) - 0.145}] [expr {$low_y - 0.15}] [expr {$gate(7) + 0.145}] [expr {$low_y + 0.15}]
     set x [expr {$xc + 0.9}]
     via2 $x $strap_y
@@ -202,11 +227,11 @@ for {set slot 0} {$slot < 12} {incr slot} {
     via2 $x $low_y
     rect m3 [expr {$x - 0.2}] $low_y [expr {$x + 0.2}] $strap_y
 
-    # B gates, fingers 2 to 5
+    # Inner gates, fingers 2 to 5
     set x0 [expr {$gate(2) - 0.145}]
     set x1 [expr {$gate(5) + 0.145}]
     rect m1 $x0 [expr {$gate_y - 0.115}] $x1 [expr {$gate_y + 0.115}]
-    pin tb[expr {11 - $k}] m1 $x0 [expr {$gate_y - 0.115}] $x1 [expr {$gate_y + 0.115}]
+    pin $gate_net($inner) m1 $x0 [expr {$gate_y - 0.115}] $x1 [expr {$gate_y + 0.115}]
     rect m1 $x0 [expr {$bottom_y - 0.115}] $x1 [expr {$bottom_y + 0.115}]
     set x [expr {$xc - 0.6}]
     foreach y [list $gate_y $bottom_y] {
@@ -309,9 +334,9 @@ pin pcm m2 [expr {$xs(xlp) - 0.2}] [expr {$pad_y - 0.2}] [expr {$xs(xln) + 0.2}]
 # R_D
 # The two halves lie end to end over the substrate above the deep n-well, dmid
 # joined between them. dp and dn drop on metal 3 from the outer ends, which
-# fall between a pocket's own metal 3 links. An end contact's centre lies 1.08
-# um inside the end of the resistor cell.
-set rd_gap 6.0
+# fall on the n-well walls between slots 0 and 1 and between slots 10 and 11.
+# An end contact's centre lies 1.08 um inside the end of the resistor cell.
+set rd_gap 13.44
 set rd_cell [expr {$rd_l + 4.16}]
 foreach name {xrd1 xrd2} side {-1 1} bus [list $dp_y $dn_y] {
     set x [expr {$centre + $side * ($rd_gap + $rd_cell) / 2}]

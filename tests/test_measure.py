@@ -403,3 +403,36 @@ def test_read_table_garbled(tmp_path):
 def test_read_table_missing_file(tmp_path):
     with pytest.raises(MeasureError):
         measure.read_table(tmp_path / "absent.txt", ["vc"])
+
+
+# OFFSET
+
+def test_balance_point_known_zero():
+    sweep = np.linspace(-0.05, 0.05, 101)
+    assert measure.balance_point(sweep, 3e-4 * (sweep - 0.0123)) == pytest.approx(0.0123, abs=1e-9)
+
+
+def test_balance_point_falling_difference():
+    sweep = np.linspace(-0.05, 0.05, 101)
+    assert measure.balance_point(sweep, -2e-4 * np.tanh((sweep + 0.0071) / 0.04)) == pytest.approx(-0.0071, abs=2e-6)
+
+
+def test_balance_point_on_a_sample():
+    assert measure.balance_point([-0.002, -0.001, 0.0, 0.001], [-2.0, -1.0, 0.0, 1.0]) == 0.0
+
+
+def test_balance_point_needs_one_crossing():
+    sweep = np.linspace(-0.05, 0.05, 101)
+    with pytest.raises(MeasureError, match="0 times"):
+        measure.balance_point(sweep, sweep + 0.06)
+    with pytest.raises(MeasureError, match="2 times"):
+        measure.balance_point(sweep, sweep ** 2 - 1e-4)
+
+
+def test_balance_point_garbled_input():
+    with pytest.raises(MeasureError, match="differ in length"):
+        measure.balance_point([0.0, 1.0, 2.0, 3.0], [-1.0, 1.0, 2.0])
+    with pytest.raises(MeasureError, match="does not rise"):
+        measure.balance_point([0.0, 2.0, 1.0], [-1.0, 1.0, 2.0])
+    with pytest.raises(MeasureError, match="not finite"):
+        measure.balance_point([0.0, 1.0, 2.0], [-1.0, float("nan"), 1.0])

@@ -336,3 +336,29 @@ def pick_code(gain_by_code, target_db):
         if not 0 <= code <= 7 or not np.isfinite(gain):
             raise MeasureError(f"code {code}: gain {gain}")
     return min(gain_by_code, key=lambda code: (abs(gain_by_code[code] - target_db), abs(code - 4), code))
+
+
+# OFFSET
+
+def balance_point(sweep, difference):
+    """Sweep value at which the difference crosses zero, interpolated between the points on either side.
+
+    The difference must cross exactly once, so a sweep that misses the balance, or a
+    record that swings back and forth, gives no figure."""
+    sweep = _vector(sweep, "sweep", 3)
+    difference = _vector(difference, "difference", 3)
+    if difference.size != sweep.size:
+        raise MeasureError("sweep and difference differ in length")
+    if np.any(np.diff(sweep) <= 0):
+        raise MeasureError("sweep does not rise")
+    sign = np.sign(difference)
+    nonzero = sign[sign != 0]
+    changes = np.count_nonzero(nonzero[1:] != nonzero[:-1])
+    if changes != 1:
+        raise MeasureError(f"the difference changes sign {changes} times over the sweep, not once")
+    zero = np.nonzero(sign == 0)[0]
+    if zero.size:
+        return float(sweep[zero[0]])
+    index = np.nonzero(sign[1:] != sign[:-1])[0][0]
+    fraction = difference[index] / (difference[index] - difference[index + 1])
+    return float(sweep[index] + fraction * (sweep[index + 1] - sweep[index]))
