@@ -155,8 +155,15 @@ for {set slot 0} {$slot <= 12} {incr slot} {
 # The outer halves' gates join on a metal 2 strap on top and a metal 1 strap
 # below, the inner halves' gates on metal 1 straps over both rows of pads, and
 # metal 3 links each net's top and bottom.
-set dp_y [expr {$pair_y + 0.55}]
-set dn_y [expr {$pair_y + 2.2}]
+#
+# The two ways of strapping load a tap differently, so pairs 0 to 5 put A
+# outside and pairs 6 to 11 put B outside. Tap j of ladder A then has the same
+# strapping as tap j of ladder B, and a common-mode input moves both ladders
+# alike. The drain buses run on two tracks over the drain contacts. Left of the
+# array centre dp takes the upper track and dn the lower, right of it the
+# reverse, so both drains see the same neighbours over the same length.
+set upper_y [expr {$pair_y + 2.2}]
+set lower_y [expr {$pair_y + 0.55}]
 set tail_bus_y [expr {$pair_y - 1.5}]
 set rail_y [expr {$tail_y + $tail_h + 0.275}]
 set vss_y [expr {$tail_y - 2}]
@@ -185,10 +192,17 @@ for {set i 0} {$i <= 4} {incr i} {
 for {set slot 0} {$slot < 12} {incr slot} {
     set k [lindex $order $slot]
     set xc [expr {($slot + 0.5) * $slot_w}]
-    set outer a
-    set inner b
+    if {$k < 6} {
+        set outer a
+        set inner b
+    } else {
+        set outer b
+        set inner a
+    }
     set net(a) dn
     set net(b) dp
+    set track(dp) [expr {$slot < 6 ? $upper_y : $lower_y}]
+    set track(dn) [expr {$slot < 6 ? $lower_y : $upper_y}]
     set gate_net(a) ta$k
     set gate_net(b) tb[expr {11 - $k}]
     foreach s {1 3 6 8} name [list xp${outer}${k}_1 xp${inner}${k}_1 xp${inner}${k}_2 xp${outer}${k}_2] {
@@ -197,8 +211,8 @@ for {set slot 0} {$slot < 12} {incr slot} {
     foreach s {0 1 2 3 4 5 6 7 8 9} offset $strips {
         set x [expr {$xc + $offset}]
         switch $s {
-            1 - 8 {via1 $x [expr {$net($outer) eq "dn" ? $dn_y : $dp_y}]}
-            3 - 6 {via1 $x [expr {$net($inner) eq "dn" ? $dn_y : $dp_y}]}
+            1 - 8 {via1 $x $track($net($outer))}
+            3 - 6 {via1 $x $track($net($inner))}
             default {via1 $x $tail_bus_y}
         }
     }
@@ -296,13 +310,16 @@ pin vss m1 [expr {$left - 0.3}] -0.3 [expr {$right + 0.3}] 0.3
 # LOADS
 # The loads sit in the n-well over the deep n-well, above the pockets. Sources
 # on the even strips to vdd, drains on the odd strips to dp or dn through metal
-# 3, which lands on the bus between a pocket's own metal 3 links. Each guard
-# ring is tied to the vdd bus, and on local interconnect to the deep n-well ring.
+# 3, which lands on the upper track over the n-well wall one slot from the
+# array centre, the two drops mirror images. Each load sits over that wall too,
+# because a load nearer the centre brings pcm over the pairs of slots 5 and 6
+# alone and cost 3 dB of common-mode rejection. Each guard ring is tied to the
+# vdd bus, and on local interconnect to the deep n-well ring.
 set vdd_y [expr {$load_y - 2}]
 set drain_y [expr {$load_y + 2}]
 set pad_y [expr {$load_y + $load_h + 0.32}]
-foreach name {xlp xln} side {-1 1} bus [list $dp_y $dn_y] {
-    set x [expr {$centre + $side * ($slot_w / 2 + 2.4)}]
+foreach name {xlp xln} side {-1 1} {
+    set x [expr {$centre + $side * $slot_w}]
     set xs($name) $x
     device $name sky130_fd_pr__pfet_01v8 $x $load_y $load
     for {set i 0} {$i <= $load_nf} {incr i} {
@@ -321,8 +338,8 @@ foreach name {xlp xln} side {-1 1} bus [list $dp_y $dn_y] {
     }
     rect li [expr {$x - 0.17}] [expr {$load_y + $load_h + 0.8}] [expr {$x + 0.17}] $dnwell_top
     via2 $x $drain_y
-    via2 $x $bus
-    rect m3 [expr {$x - 0.2}] $bus [expr {$x + 0.2}] $drain_y
+    via2 $x $upper_y
+    rect m3 [expr {$x - 0.2}] $upper_y [expr {$x + 0.2}] $drain_y
 }
 set x0 [expr {$xs(xlp) - $load_nf * ($load_l + 0.29) / 2.0 - 1.0}]
 set x1 [expr {$xs(xln) + $load_nf * ($load_l + 0.29) / 2.0 + 1.0}]
@@ -333,26 +350,46 @@ pin pcm m2 [expr {$xs(xlp) - 0.2}] [expr {$pad_y - 0.2}] [expr {$xs(xln) + 0.2}]
 
 # R_D
 # The two halves lie end to end over the substrate above the deep n-well, dmid
-# joined between them. dp and dn drop on metal 3 from the outer ends, which
-# fall on the n-well walls between slots 0 and 1 and between slots 10 and 11.
+# joined between them. dp and dn drop on metal 3 from the outer ends to the
+# upper track, on the n-well walls between slots 0 and 1 and slots 10 and 11.
 # An end contact's centre lies 1.08 um inside the end of the resistor cell.
 set rd_gap 13.44
 set rd_cell [expr {$rd_l + 4.16}]
-foreach name {xrd1 xrd2} side {-1 1} bus [list $dp_y $dn_y] {
+foreach name {xrd1 xrd2} side {-1 1} {
     set x [expr {$centre + $side * ($rd_gap + $rd_cell) / 2}]
     device $name $resistor $x $rd_y [list l $rd_l guard 0] 1
     set end [expr {$x + $side * ($rd_cell / 2 - 1.08)}]
     via1 $end $rd_y
     via2 $end $rd_y
-    via2 $end $bus
-    rect m3 [expr {$end - 0.2}] $bus [expr {$end + 0.2}] $rd_y
+    via2 $end $upper_y
+    rect m3 [expr {$end - 0.2}] $upper_y [expr {$end + 0.2}] $rd_y
 }
 set x [expr {$rd_gap / 2 + 1.08}]
 rect m1 [expr {$centre - $x}] [expr {$rd_y - 0.2}] [expr {$centre + $x}] [expr {$rd_y + 0.2}]
-foreach name {dp dn} y [list $dp_y $dn_y] {
-    rect m2 [expr {0.5 * $slot_w - 2.6}] [expr {$y - 0.2}] [expr {$array_end - 0.5 * $slot_w + 2.6}] [expr {$y + 0.2}]
-    pin $name m2 [expr {0.5 * $slot_w - 2.6}] [expr {$y - 0.2}] [expr {$array_end - 0.5 * $slot_w + 2.6}] [expr {$y + 0.2}]
-}
+
+# DRAIN BUSES
+# The tracks cross at the array centre. dp steps down on metal 3, and dn steps
+# up on metal 3 over the top of dp's step.
+set bus_left [expr {0.5 * $slot_w - 2.6}]
+set bus_right [expr {$array_end - 0.5 * $slot_w + 2.6}]
+set over_y [expr {$upper_y + 0.7}]
+rect m2 $bus_left [expr {$upper_y - 0.2}] [expr {$centre + 0.5}] [expr {$upper_y + 0.2}]
+pin dp m2 $bus_left [expr {$upper_y - 0.2}] [expr {$centre + 0.5}] [expr {$upper_y + 0.2}]
+set x [expr {$centre + 0.3}]
+via2 $x $upper_y
+via2 $x $lower_y
+rect m3 [expr {$x - 0.2}] $lower_y [expr {$x + 0.2}] $upper_y
+rect m2 [expr {$centre + 0.1}] [expr {$lower_y - 0.2}] $bus_right [expr {$lower_y + 0.2}]
+rect m2 $bus_left [expr {$lower_y - 0.2}] [expr {$centre - 0.3}] [expr {$lower_y + 0.2}]
+set x0 [expr {$centre - 0.5}]
+set x1 [expr {$centre + 1.0}]
+via2 $x0 $lower_y
+via2 $x1 $upper_y
+rect m3 [expr {$x0 - 0.2}] $lower_y [expr {$x0 + 0.2}] [expr {$over_y + 0.2}]
+rect m3 [expr {$x0 - 0.2}] [expr {$over_y - 0.2}] [expr {$x1 + 0.2}] [expr {$over_y + 0.2}]
+rect m3 [expr {$x1 - 0.2}] $upper_y [expr {$x1 + 0.2}] [expr {$over_y + 0.2}]
+rect m2 [expr {$centre + 0.8}] [expr {$upper_y - 0.2}] $bus_right [expr {$upper_y + 0.2}]
+pin dn m2 [expr {$centre + 0.8}] [expr {$upper_y - 0.2}] $bus_right [expr {$upper_y + 0.2}]
 
 save vga_core
 writeall force
