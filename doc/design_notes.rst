@@ -510,3 +510,86 @@ bench/blocks/crossings.py still required pair_residual_n_pct, which the router
 testbench stopped printing when the degenerated pair came in. It now requires
 margin_pair, which the testbench prints, and every block passes at the four
 crossings.
+
+Stress offset of the drawn pairs
+--------------------------------
+
+The first drawn core put each pair's halves A B B A on one diffusion with no
+dummy fingers, so only A had fingers at the diffusion ends (SA 0.29 um). The
+kit's nfet_01v8 models carry the diffusion stress effect, but the schematic and
+Magic's extraction both leave sa and sb at zero, so no sign-off run saw it. The
+stress bench of the core's configuration reads each finger's SA and SB from the
+drawn cell and simulates every pair finger by finger at a 20 uA tail. It gave
+8.887, 8.854 and 8.920 mV of input offset at tt, ss_cold and ff_hot for every
+pair (`signoff sim signoff/vga_core.toml stress`, drawn cell of c07622c).
+
+End dummies alone do not reach the 0.5 mV row. In a one-pair deck at tt, one
+dummy finger at each end left 2.97 mV and two left 1.46 mV.
+
+Each slot now holds two islands, A B and B A, 0.27 um apart. An island is its own
+mirror image with A and B exchanged, and the model takes SA and SB alike, so
+every A finger has a B finger with the same spacing. The stress bench gives
+0.0000 mV at all three corners. The slot grew from 6.6 to 7.16 um and the core
+from 91.5 to 97.7 um in width. The bench also checks that the pair fingers read
+from the drawn cell are the devices the extraction found on each tap.
+
+The shallow trench beside A's outer ends is wider than the 0.27 um gap beside B's.
+The kit's model has no term for trench width, so no run here rates that.
+
+Common-mode input and supply reaching the differential output
+-------------------------------------------------------------
+
+With the first drawn core the rejection bench (whole amplifier at maximum gain,
+extracted core) gave these figures at 10 MHz against a -70 dB row:
+
+=========  ==================  =============
+Corner     Common mode (dB)    Supply (dB)
+=========  ==================  =============
+tt         -50.0               -57.9
+ss_cold    -49.0               -56.9
+ff_hot     -50.6               -58.6
+fs_hot     -47.5               -56.4
+sf_cold    -50.7               -58.6
+=========  ==================  =============
+
+The drain buses were only part of the cause. We removed groups of capacitors
+from a copy of the extracted netlist and reran the bench at tt:
+
+- without the wiring capacitance of dp and dn to other nets, -57.4 and -58.5 dB;
+- without the wiring capacitance of the taps, -63.9 and -70.7 dB;
+- without both, -160 and -184 dB.
+
+The taps of ladder A carried 59.5 fF of wiring against 44.1 fF on ladder B,
+because the outer A halves were strapped on metal 2 above the pocket (over the
+n-well) and on a long metal 1 strap below, and the inner B halves on short metal
+1 straps. Through the ladder resistance this turns a common-mode input into a
+differential gate signal, which the pairs amplify. dp and dn differed by 2.4 fF
+to the tails and by 0.9 fF to vdd.
+
+The fix keeps the pair order and the two ways of strapping, but pairs 6 to 11
+put B on the outer halves, so tap j of either ladder has the same strapping. The
+drain buses keep their two tracks and cross at the array centre, dp on the upper
+track to the left and dn to the right. The loads and the R_D ends drop to the
+upper track on n-well walls at mirror positions. The taps now carry 53.80 and
+53.77 fF, and dp and dn 48.89 and 49.00 fF. We also tried the loads at their old
+spacing from the centre, with the drops moved out to the walls. That cost 3 dB
+of common-mode rejection, because pcm then runs over the pairs of slots 5 and 6
+alone.
+
+=========  ==================  =============
+Corner     Common mode (dB)    Supply (dB)
+=========  ==================  =============
+tt         -81.7               -89.6
+ss_cold    -79.2               -87.1
+ff_hot     -83.9               -92.6
+fs_hot     -78.7               -89.4
+sf_cold    -81.5               -89.4
+=========  ==================  =============
+
+Runs: `signoff sim signoff/vga.toml rejection` at all five corners, and `bw` at
+all five corners with the bandwidth rows' supply and temperature ends, extracted
+core. The bandwidth is 70.98 MHz at worst (ss_cold, 85 C, 1.62 V), and the
+drain pole is 117.2, 108.6 and 133.4 MHz at tt, ss_cold and ff_hot (core bench),
+against 117.7, 109.1 and 134.1 MHz before. The loads are now 14.3 um apart
+(11.4 um before) and still not common-centroid. The rejection rows don't need
+that, and there is no gradient figure to rate it.
