@@ -529,8 +529,8 @@ dummy finger at each end left 2.97 mV and two left 1.46 mV.
 Each slot now holds two islands, A B and B A, 0.27 um apart. An island is its own
 mirror image with A and B exchanged, and the model takes SA and SB alike, so
 every A finger has a B finger with the same spacing. The stress bench gives
-0.0000 mV at all three corners. The slot grew from 6.6 to 7.16 um and the core
-from 91.5 to 97.7 um in width. The bench also checks that the pair fingers read
+0.0000 mV at all three corners. The slot grew from 6.6 to 7.16 um, and the drawn
+shapes of the core from 91.2 to 97.7 um in width. The bench also checks that the pair fingers read
 from the drawn cell are the devices the extraction found on each tap.
 
 The shallow trench beside A's outer ends is wider than the 0.27 um gap beside B's.
