@@ -49,17 +49,19 @@ option noopiter klu
 * SCHEDULE
 * Every AC run or DC point starts from a cold operating point in sign-off's
 * ngspice, so the sweep is one transient. The control ramps from +300 to -300 mV
-* under a small DC input of +amplitude and back up under -amplitude, and the gain
+* under a small positive DC input and back up under a negative one, and the gain
 * at each control value is the output difference over the input difference. The
+* input grows from 5 to 20 mV toward minimum gain, where the output is small and
+* the solver's tolerance would otherwise show as ripple in the gain. The
 * router's lag shifts the two ramps in opposite senses, so it cancels to first
 * order. States at -300 mV follow, each held long enough to settle: every trim
 * code under both inputs (at the 0.45 V input common mode only, where the trim is
 * defined) and the four headroom cases of codes 0 and 7 with 50 mV of DC on each input.
-let amplitude = 0.005
+let amplitude = 0.02
 let negative = -amplitude
 let edge = 50e-9
 set controlwave = ( 0 0.32 2e-6 0.32 66e-6 -0.32 68e-6 -0.32 132e-6 0.32 133e-6 0.32 138e-6 -0.3 )
-set inputwave = ( 0 $&amplitude 67e-6 $&amplitude 67.05e-6 $&negative )
+set inputwave = ( 0 0.005 2e-6 0.005 66e-6 0.02 67e-6 0.02 67.05e-6 -0.02 68e-6 -0.02 132e-6 -0.005 133e-6 -0.005 138e-6 -0.02 )
 set trim2wave = ( 0 $&supply )
 set trim1wave = ( 0 0 )
 set trim0wave = ( 0 0 )
@@ -69,12 +71,12 @@ let trimmed = abs(vicm - 0.45) lt 1e-6
 if trimmed
   compose codes values 0 0 1 1 2 2 3 3 4 4 5 5 6 6 7 7 0 0 7 7
   compose signs values 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 0 1
-  compose sizes values 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 20 20 20 20
+  compose sizes values 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 5 5 5 5
   compose holds values 1.5 0.7 1.5 0.7 1.5 0.7 1.5 0.7 1.5 0.7 1.5 0.7 1.5 0.7 1.5 0.7 1.5 1 1.5 1
 else
   compose codes values 0 0 7 7
   compose signs values 1 0 0 1
-  compose sizes values 20 20 20 20
+  compose sizes values 5 5 5 5
   compose holds values 1.5 1 1.5 1
 end
 let start = 141e-6

@@ -21,8 +21,8 @@ set num_threads=1
 option klu
 set wr_singlescale
 set wr_vecnames
-let stop = ramp_us*1e-6 + 30e-6
-let largest = stop/800
+let stop = ramp_us*1e-6 + 20e-6
+let largest = stop/400
 tran 5n $&stop 0 $&largest uic
 let reference = abs(@m.xdut.xbias.xmp1.msky130_fd_pr__pfet_01v8_lvt[id])
 let branch = abs(@m.xdut.xbias.xms.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xbias.xmsp.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xbias.xmh.msky130_fd_pr__nfet_01v8[id])

@@ -148,7 +148,7 @@ With the start-up device disabled, the first startup post script raised an error
 (never settled) instead of printing a figure, so sign-off saw an error rather than
 a failed row and the planted fault was not caught. A bias that is off, or does not
 settle within the record, is now reported at the length of the record after the
-ramp (30 us) as a lower bound, which fails the 10 us row. Missing or garbled
+ramp (20 us) as a lower bound, which fails the 10 us row. Missing or garbled
 records still raise an error.
 
 Spacing reference needing gmin stepping from cold

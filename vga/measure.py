@@ -284,8 +284,8 @@ def ramp_times(time, control, levels, falling, tolerance=1e-6):
 def sweep_gain(time, control, input_voltage, output_voltage, levels):
     """Gain in dB at each control level from a ramp down under a positive DC input and a ramp back up under a negative one.
 
-    Returns the gains and the times read on the falling and the rising ramp. Samples taken
-    while the input changes sign are left out."""
+    The input may change in size along each ramp. Returns the gains and the times read on
+    the falling and the rising ramp."""
     time = _vector(time, "time", 6)
     size = time.size
     control = _vector(control, "control", size)
@@ -293,11 +293,10 @@ def sweep_gain(time, control, input_voltage, output_voltage, levels):
     output_voltage = _vector(output_voltage, "output", size)
     if not control.size == input_voltage.size == output_voltage.size == size:
         raise MeasureError("time, control, input and output do not pair up")
-    high, low = input_voltage.max(), input_voltage.min()
-    if not high > 0 > low:
+    positive = np.nonzero(input_voltage > 0)[0]
+    negative = np.nonzero(input_voltage < 0)[0]
+    if positive.size < 2 or negative.size < 2:
         raise MeasureError("the input does not take both signs")
-    positive = np.nonzero(np.abs(input_voltage - high) <= 0.01 * high)[0]
-    negative = np.nonzero(np.abs(input_voltage - low) <= 0.01 * abs(low))[0]
     if positive[-1] >= negative[0] or np.any(np.diff(positive) != 1) or np.any(np.diff(negative) != 1):
         raise MeasureError("the input must hold positive, then negative, once each")
     down = ramp_times(time[positive], control[positive], levels, falling=True)
