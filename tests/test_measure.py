@@ -98,6 +98,78 @@ def test_settle_garbled_fails():
         measure.settle_time(time, np.ones(time.size), 30e-6)
 
 
+# BURST AND RECOVERY
+
+def _burst(start=0.2e-6, cycles=5, points=4001, stop=3.2e-6):
+    time = np.linspace(0, stop, points)
+    end = start + cycles / 10e6
+    inside = (time > start) & (time < end)
+    return time, np.where(inside, 0.5 * np.sin(2 * np.pi * 10e6 * (time - start)), 0.0), end
+
+
+def test_burst_window_finds_both_ends():
+    time, burst, end = _burst()
+    start, stop = measure.burst_window(time, burst, 0.01)
+    assert start == pytest.approx(0.2e-6, abs=2e-9)
+    assert stop == pytest.approx(end, abs=2e-9)
+
+
+def test_burst_window_missing_or_cut_fails():
+    time, burst, _ = _burst()
+    with pytest.raises(MeasureError):
+        measure.burst_window(time, np.zeros(time.size), 0.01)
+    with pytest.raises(MeasureError):
+        measure.burst_window(time, burst, 0.0)
+    cut = time < 0.5e-6
+    with pytest.raises(MeasureError):
+        measure.burst_window(time[cut], burst[cut], 0.01)
+
+
+def _decay(tau=0.3e-6, after=1e-6, stop=4e-6):
+    time = np.linspace(0, stop, 8001)
+    return time, 0.45 + np.where(time < after, 0.2, 0.2 * np.exp(-(time - after) / tau))
+
+
+def test_recovery_first_order():
+    time, signal = _decay()
+    expected = 0.3e-6 * np.log(0.2 / 0.0045)
+    assert measure.recovery_time(time, signal, 0.45, 1e-6) == pytest.approx(expected, rel=0.01)
+
+
+def test_recovery_counts_the_last_exit():
+    time, signal = _decay()
+    signal = signal + np.where((time > 2.5e-6) & (time < 2.6e-6), -0.02, 0.0)
+    assert measure.recovery_time(time, signal, 0.45, 1e-6) == pytest.approx(1.6e-6, abs=2e-9)
+
+
+def test_recovery_either_sign_and_reference():
+    time, signal = _decay()
+    below = 0.9 - signal
+    assert measure.recovery_time(time, below, 0.45, 1e-6) == pytest.approx(
+        measure.recovery_time(time, signal, 0.45, 1e-6), rel=1e-6)
+    assert measure.recovery_time(time, signal, 0.45, 1e-6, tolerance=0.02) < measure.recovery_time(
+        time, signal, 0.45, 1e-6)
+
+
+def test_recovery_never_back_is_infinite():
+    time, signal = _decay(tau=3e-6)
+    assert measure.recovery_time(time, signal, 0.45, 1e-6) == float("inf")
+
+
+def test_recovery_bad_input_fails():
+    time, signal = _decay()
+    with pytest.raises(MeasureError):
+        measure.recovery_time(time, signal, 0.0, 1e-6)
+    with pytest.raises(MeasureError):
+        measure.recovery_time(time, signal, 0.45, 5e-6)
+    with pytest.raises(MeasureError):
+        measure.recovery_time(time[::-1], signal, 0.45, 1e-6)
+    garbled = signal.copy()
+    garbled[100] = np.nan
+    with pytest.raises(MeasureError):
+        measure.recovery_time(time, garbled, 0.45, 1e-6)
+
+
 # FREQUENCY RESPONSE
 
 def _single_pole(gain_db, pole):

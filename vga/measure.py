@@ -113,6 +113,44 @@ def settle_time(time, signal, after, tolerance=0.01):
     return float(max(settled - after, 0.0))
 
 
+def burst_window(time, signal, threshold):
+    """First and last time at which a burst stands above the threshold."""
+    time = _vector(time, "time", 3)
+    signal = _vector(signal, "signal", time.size)
+    if signal.size != time.size or np.any(np.diff(time) <= 0):
+        raise MeasureError("time and signal do not pair up")
+    if not threshold > 0:
+        raise MeasureError("threshold must be positive")
+    inside = np.nonzero(np.abs(signal) > threshold)[0]
+    if inside.size == 0:
+        raise MeasureError(f"no burst above {threshold:g}")
+    if inside[0] == 0 or inside[-1] == time.size - 1:
+        raise MeasureError("the burst is not wholly inside the record")
+    return float(time[inside[0]]), float(time[inside[-1]])
+
+
+def recovery_time(time, signal, reference, after, tolerance=0.01):
+    """Time from 'after' until the signal last leaves a band of the tolerance about the reference.
+
+    Zero when the signal stays in the band, and infinite when it is still outside at the
+    end of the record."""
+    time = _vector(time, "time", 3)
+    signal = _vector(signal, "signal", time.size)
+    if signal.size != time.size or np.any(np.diff(time) <= 0):
+        raise MeasureError("time and signal do not pair up")
+    if not np.isfinite(reference) or reference == 0:
+        raise MeasureError("reference must be finite and not zero")
+    if not time[0] <= after < time[-1]:
+        raise MeasureError("'after' lies outside the record")
+    later = time >= after
+    outside = np.nonzero(np.abs(signal[later] / reference - 1) > tolerance)[0]
+    if outside.size == 0:
+        return 0.0
+    if outside[-1] == np.count_nonzero(later) - 1:
+        return float("inf")
+    return float(time[later][outside[-1] + 1] - after)
+
+
 # FREQUENCY RESPONSE
 
 def f3db(frequency, gain_db):
