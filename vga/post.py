@@ -2,6 +2,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from vga import measure, trim
 
 HD3_FREQUENCY = 10e6
@@ -13,6 +15,9 @@ SWEEP_TONE = 1e6
 SWEEP_START = 2e-6
 SWEEP_PITCH = 2e-6
 SWEEP_STEPS = 121
+BURST_PEAK = 0.5
+BURST_THRESHOLD = 0.01
+INPUT_CM_CENTRE = 0.45
 
 
 def _folder():
@@ -65,6 +70,44 @@ def bw(folder):
     _say("min_gain_bw_mhz", measure.f3db(low["frequency"], low["gain_db"]) / 1e6)
 
 
+def chain(folder):
+    ends = {}
+    for end in ("max", "min"):
+        ends[end] = measure.read_table(folder / f"chain_{end}_response.txt", ["frequency", "first_db", "chain_db"])
+    top, bottom = ends["max"], ends["min"]
+    if top["frequency"][0] != bottom["frequency"][0]:
+        raise measure.MeasureError("the two gain ends start at different frequencies")
+    _say("max_gain_db", top["chain_db"][0])
+    _say("min_gain_db", bottom["chain_db"][0])
+    _say("range_db", top["chain_db"][0] - bottom["chain_db"][0])
+    _say("bw_mhz", measure.f3db(top["frequency"], top["chain_db"]) / 1e6)
+    _say("first_bw_mhz", measure.f3db(top["frequency"], top["first_db"]) / 1e6)
+    _say("second_bw_mhz", measure.f3db(top["frequency"], top["chain_db"] - top["first_db"]) / 1e6)
+
+
+def chain_overload(folder):
+    record = measure.read_table(folder / "chain_overload.txt", ["time", "burst_in", "input_cm", "chain_p", "chain_n"])
+    time = record["time"]
+    start, end = measure.burst_window(time, record["burst_in"], BURST_THRESHOLD)
+    peak = float(abs(record["burst_in"]).max())
+    if abs(peak / BURST_PEAK - 1) > 0.05:
+        raise measure.MeasureError(f"burst peak {peak:.3g} V in place of {BURST_PEAK} V")
+    before = np.nonzero(time < start)[0]
+    if before.size < 2:
+        raise measure.MeasureError("no settled record before the burst")
+    input_cm = record["input_cm"]
+    _say("input_cm_low_v", input_cm.min())
+    _say("input_cm_high_v", input_cm.max())
+    _say("input_cm_excursion_mv", 1000 * float(abs(input_cm - INPUT_CM_CENTRE).max()))
+    recovery = max(measure.recovery_time(time, record[side], float(np.median(record[side][before])), end)
+                   for side in ("chain_p", "chain_n"))
+    if recovery == float("inf"):
+        # An output still away at the end of the record is reported at the record's length, as a lower bound.
+        print("note: the chain output did not recover within the record")
+        recovery = time[-1] - end
+    _say("recovery_us", recovery * 1e6)
+
+
 def hd3(folder):
     for end in ("max_gain", "min_gain"):
         record = measure.read_table(folder / f"hd3_{end}.txt", ["time", "vout"])
@@ -101,7 +144,7 @@ def noise(folder):
 
 
 def main(argv):
-    benches = {"gain": gain, "bw": bw, "hd3": hd3, "ripple": ripple, "startup": startup, "noise": noise}
+    benches = {"gain": gain, "bw": bw, "chain": chain, "chain_overload": chain_overload, "hd3": hd3, "ripple": ripple, "startup": startup, "noise": noise}
     if len(argv) != 1 or argv[0] not in benches:
         print(f"usage: python3 -m vga.post {{{','.join(benches)}}}", file=sys.stderr)
         return 2
