@@ -510,3 +510,171 @@ bench/blocks/crossings.py still required pair_residual_n_pct, which the router
 testbench stopped printing when the degenerated pair came in. It now requires
 margin_pair, which the testbench prints, and every block passes at the four
 crossings.
+
+Two stages in cascade
+---------------------
+
+The receiver runs two identical stages DC-coupled on one differential control,
+so the chain bench (bench/chain.sp with bench/chain_fixture.spice) drives two
+stages from the 200 Ohm source into a third stage at mid gain. Every stage has its
+own trim pins at code 4 through 10 kOhm. Two AC runs, one at each end of the
+control, give the chain's range at 1 MHz and its -3 dB bandwidth at maximum gain,
+and the post script also reads the first stage's response at the second stage's
+input. The deck takes 24 to 32 s per corner.
+
+Runs: `signoff sim signoff/vga.toml chain` at all five corners, extracted core,
+before any change to the cells.
+
+| Corner | Range (dB) | Chain bandwidth (MHz) | First stage (MHz) | Second stage (MHz) |
+|---|---|---|---|---|
+| tt | 26.89 | 54.3 | 83.5 | 83.2 |
+| ss_cold | 26.62 | 48.4 | 74.2 | 74.0 |
+| ff_hot | 26.59 | 63.0 | 97.1 | 96.6 |
+| fs_hot | 26.61 | 51.7 | 79.6 | 79.3 |
+| sf_cold | 26.27 | 57.5 | 88.3 | 88.0 |
+
+The range row (24 dB) is met everywhere. The bandwidth row (50 MHz) is missed at
+ss_cold. Each stage keeps a nearly single-pole response, so the chain reaches
+about 0.65 of one loaded stage's bandwidth, and 50 MHz asks for about 77.5 MHz
+per stage against the 60 MHz of the single-stage row. A node-by-node AC run at
+ss_cold (scratch copy of the chain deck, extracted core) puts the loss of one
+stage at 50 MHz at 1.0 dB at the drains (the drain pole near 100 MHz) and 0.6 dB
+at the taps (ladder and follower driving the pair gates). The output followers
+add nothing, and the second stage is loaded by the third exactly as the first is
+by the second.
+
+We tried two changes to the output followers in vga_outbuf, which load dp and
+dn with their gate capacitance (same scratch chain deck, ss_cold, extracted
+core):
+
+- nfet_01v8 at 30/0.15 um in place of 60/0.15 um: 50.4 MHz, chain maximum gain
+  0.09 dB lower, drains 29 mV higher. The load term of the gain bench's margin
+  is 127 mV or more at the ten ss_cold and sf_cold conditions that were run, so
+  the drains can afford it there. fs_hot was not run.
+- nfet_01v8_lvt at 30/0.15 um: 50.2 MHz, chain maximum gain 0.32 dB higher,
+  drains 58 mV lower.
+
+Neither is in the cells. Both clear 50 MHz by under 1 %, both move every
+single-stage figure (gain, trim target, HD3, noise and the model fit), and the
+lvt one moves minimum gain by about 0.2 dB a stage. `signoff/pending` lists the
+row.
+
+Offset at the second stage
+--------------------------
+
+At maximum gain the first stage's output offset is amplified about ten times by
+the second. The chain_offset bench reads the second stage's differential output
+from one operating point, and its row runs the 8 fixed-seed mismatch samples at
+tt (extracted core).
+
+We took the limit from the HD3 of one stage at maximum gain with a DC offset at
+its output. A scratch copy of the hd3 deck added a differential DC input, set
+the 10 MHz tone for 160 mVpp at the output by AC at that operating point, and
+read HD3 from the last four periods (extracted core, no mismatch).
+
+| Output offset, tt (mV) | HD3 (dBc) | Output offset, ss_cold (mV) | HD3 (dBc) | Output offset, ff_hot (mV) | HD3 (dBc) |
+|---|---|---|---|---|---|
+| 0 | -70.2 | 0 | -64.5 | 0 | -74.1 |
+| 201 | -69.5 | 175 | -64.3 | 337 | -67.7 |
+| 391 | -66.0 | 336 | -64.1 | 537 | -68.1 |
+| 561 | -60.4 | 469 | -63.5 | 625 | -65.3 |
+| 697 | -60.4 | 519 | -57.0 | 704 | -59.8 |
+| 785 | -46.2 | 595 | -45.4 | 768 | -52.5 |
+|  |  |  |  | 809 | -41.7 |
+
+The stage stays linear until its output nears full scale and then falls off a
+cliff. -45 dBc is reached at about 790 mV at tt, 598 mV at ss_cold and 796 mV at
+ff_hot. The row's limit is half the smallest of these, 300 mV. The factor of two
+covers the gain spread between corners and the offset's drift, which the tt-only
+sample run does not see. At 300 mV the table gives -64 dBc or lower at all three
+corners.
+
+| Sample | First stage output (mV) | Second stage output (mV) | Second stage input common mode from 0.45 V (mV) |
+|---|---|---|---|
+| 1 | -3.8 | -31.6 | 12.1 |
+| 2 | -1.5 | -14.4 | -14.5 |
+| 3 | -0.8 | -58.7 | 2.6 |
+| 4 | 21.8 | 189.7 | -13.7 |
+| 5 | -13.3 | -137.5 | -3.8 |
+| 6 | -3.3 | -45.9 | 8.3 |
+| 7 | -45.0 | -442.7 | -4.5 |
+| 8 | -26.5 | -290.9 | 17.3 |
+
+Run: `signoff sim signoff/vga.toml chain_offset --corner tt --samples 8`,
+extracted core. The spread is 191 mV (one sigma over the eight samples), and
+sample 7 misses the 300 mV limit. Mismatch does not saturate the chain (sample 7
+would still give about -63 dBc at tt by the table above), but with this spread
+about one part in eight would exceed the limit. The offset comes from the
+first stage's own input-referred offset of up to 4.5 mV. An offset-cancellation
+loop around the chain, with a high-pass corner under 1 MHz, would remove it. It
+changes how the DC benches measure gain and has not been built, and
+`signoff/pending` lists the row.
+
+Overload and the next stage's input common mode
+-----------------------------------------------
+
+The chain_overload bench drives the chain at maximum gain with three whole
+cycles of a 1 Vpp differential 10 MHz burst from 0.2 us, made of two sine
+sources so that the burst has no step and its ends are time steps of the run. It
+reports the largest distance of the second stage's input common mode from 0.45 V
+over the record, and the time after the burst until both chain outputs are back
+within 1 % of their values before it. The specification gives the input common
+mode as 0.40 to 0.50 V, so the first figure is held at 50 mV. The deck takes 38
+to 45 s per corner.
+
+Run: `signoff sim signoff/vga.toml chain_overload` at all five corners, extracted
+core.
+
+| Corner | Input common mode, low (V) | High (V) | Largest distance (mV) | Recovery (us) |
+|---|---|---|---|---|
+| tt | 0.267 | 0.519 | 183 | 0.40 |
+| ss_cold | 0.350 | 0.729 | 279 | 0.62 |
+| ff_hot | 0.070 | 0.775 | 380 | 0.31 |
+| fs_hot | 0.227 | 0.633 | 223 | 0.55 |
+| sf_cold | 0.295 | 0.650 | 200 | 0.42 |
+
+Recovery meets 2 us everywhere. The common mode misses 50 mV at every corner. A
+five-cycle burst reads the same at tt and up to 30 mV more elsewhere (410 mV at
+ff_hot, 248 mV at fs_hot), so the three-cycle deck is slightly optimistic. We
+keep it for its run time while the row is far from met.
+
+The cause is not the size of the drain swing alone. A run at fs_hot with the
+schematic core and the device currents recorded showed three effects:
+
+- The on device of each pair follows its rising gate, on both half cycles, so
+  the twelve tail nodes rise from 0.20 to 0.33 V and the tail current grows by
+  about 5 % (276 to 290 uA) at twice the burst frequency.
+- The rising drain drives its PMOS load into triode (1.50 V on a 1.62 V supply),
+  and the falling drain raises its load's current through channel-length
+  modulation.
+- The drain common mode has no resistance of its own, because R_D carries no
+  common-mode current, so these imbalances of 10 to 15 uA move it by hundreds of
+  millivolts. The CMFB loop crosses near 10 MHz and can't follow a disturbance
+  at 20 MHz. After the burst the drains sit about 250 mV high and return with
+  the CMFB's own time constant.
+
+We tried clamps across dp and dn in vga_outbuf, each in a scratch copy of the
+chain deck with a five-cycle burst at fs_hot, extracted core, against 242 mV
+without a clamp:
+
+- Two sky130_fd_pr__diode_pd2nw_05v5 diodes anti-parallel, 4 and 40 um2: the
+  transient stopped with a time step too small at 29 ps (40 um2), and the 4 um2
+  run never finished. The diode model's tiny series resistance is the likely
+  cause. Its forward drop at 120 uA also spreads from 0.70 V (ff_hot) to 1.0 V
+  (ss_cold).
+- One pfet_01v8_lvt 2/0.5 um diode each way, wells at their sources: 207 mV.
+  The clamp carries too little of the 120 uA that a fully steered core pushes
+  from one drain to the other.
+- Two pfet_01v8_lvt 4/0.5 um diodes in series each way: 222 mV.
+- One pfet_01v8_lvt 20/0.5 um diode each way: 324 mV. The drains now stay within
+  0.49 V of each other but fall together, to 0.85 and 0.36 V.
+- Two pfet_01v8_lvt 40/0.5 um diodes in series each way: 234 mV.
+
+A clamp low enough to help would also have to pass the chain's mismatch offset
+(up to 520 mV across the second stage's drains at tt) with 190 mVpp of signal on
+top. No clamp is in the cells, so the HD3 rows are unchanged and were not rerun.
+The common mode needs a resistance at the drains or a faster common-mode path,
+for example R_D's centre held at the drains' working level, a second
+common-mode loop for the high frequencies, or tails with more output
+resistance. All of these lie in vga_core or vga_cmfb. `signoff/pending` lists
+the row.
