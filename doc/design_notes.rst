@@ -542,7 +542,7 @@ Common-mode input and supply reaching the differential output
 With the first drawn core the rejection bench (whole amplifier at maximum gain,
 extracted core) gave these figures at 10 MHz against a -70 dB row:
 
-=========  ==================  ======
+=========  ==================  =============
 Corner     Common mode (dB)    Supply (dB)
 =========  ==================  =============
 tt         -50.0               -57.9
@@ -593,7 +593,7 @@ drain pole is 117.2, 108.6 and 133.4 MHz at tt, ss_cold and ff_hot (core bench),
 against 117.7, 109.1 and 134.1 MHz before. The loads are now 14.3 um apart
 (11.4 um before) and still not common-centroid. The rejection rows don't need
 that, and there is no gradient figure to rate it.
-=======
+
 Two stages in cascade
 ---------------------
 
