@@ -761,3 +761,40 @@ for example R_D's centre held at the drains' working level, a second
 common-mode loop for the high frequencies, or tails with more output
 resistance. All of these lie in vga_core or vga_cmfb. `signoff/pending` lists
 the row.
+
+Gain range of 15 dB out of reach
+--------------------------------
+
+The stretch row asks for 15 dB of range at every corner after extraction. The
+range row takes the smaller of the code-4 range and the range at the code that
+the 27 C trim search picks, and the trim pulls every corner's minimum gain to the
+typical one. The trimmed range at a corner is therefore its maximum gain less the
+typical minimum gain, and ss_cold, whose maximum gain sits 1.1 dB below tt, needs
+about 16.1 dB at tt. Ideal tanh pairs need about 50 % more spacing for that,
+where the ripple is still small. The limit is headroom at the low supply. Runs:
+gain bench, extracted core, cells changed in a scratch copy.
+
+- Attempt 1, R_S from 15 to 12 units (25 % more spacing): range at code 4 15.14
+  dB at tt, with the old trim target the search picks code 1 and leaves 13.29
+  dB. The router's tail is I_S, so the control law widened to 334 mV and did not
+  reach its ends at 85 C (0.097 dB moved over the last 20 mV).
+- Attempt 2, R_S 10 units (50 % more) with the router's degeneration cut to two
+  thirds (l = 6.33 um a unit) so the law keeps its width, and the trim target
+  moved to the new typical minimum gain (3.49 dB): range_db 15.99, 15.84, 16.18
+  and 16.42 dB at tt, ss_cold, sf_cold and fs_hot, so the stretch row is met. The
+  headroom margin falls to -70 mV (top mirror, sf_cold, 85 C, 1.62 V, input 0.50
+  V, code 7) and -46 mV at ss_cold at the same condition, while the bottom
+  mirror keeps 46 mV and the tails 25 mV at fs_hot, 85 C, 1.62 V, input 0.40 V.
+- Attempt 3, attempt 2 with a 160/0.35 um follower for a lower V_SG: the top
+  gains 26 mV (-44 mV at worst) and fs_hot loses it at the other end (tails -43
+  mV, bottom mirror -14 mV).
+- A sharper pair law, pairs and replica at 40/0.3 um (tt, schematic core): the
+  replica tracks the pair, so the range at code 4 moves only from 13.44 to
+  13.53 dB, and the bandwidth falls to 58.5 MHz.
+
+The window for the follower source is set by the slow PMOS at sf with a 0.50 V
+input (top mirror) and the slow NMOS at fs with a 0.40 V input (tails and bottom
+mirror), and a 50 % wider span overruns it by about 70 mV at 1.62 V. A trim step
+of 3.5 % in place of 7 % would shrink the code-7 span by about 9 % and win about
+35 mV at the top, which is not enough. We keep R_S at 15 units. The stretch row
+stays unmet at 12.75 dB (ss_cold), the figure of the committed design.
