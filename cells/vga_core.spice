@@ -49,6 +49,6 @@ xt11 tail11 itail vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=4 ad=4.64 as=6.9
 * LOADS
 xlp dp pcm vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ 120 uA, V_dsat near 0.2 V for the swing at ss cold
 xln dn pcm vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
-xrd1 dp dmid vss sky130_fd_pr__res_high_po w=1.41 l=26 $ half of R_D, 5.9 kOhm
-xrd2 dn dmid vss sky130_fd_pr__res_high_po w=1.41 l=26
+xrd1 dp dmid vss sky130_fd_pr__res_high_po w=1.41 l=24 $ half of R_D, 5.4 kOhm
+xrd2 dn dmid vss sky130_fd_pr__res_high_po w=1.41 l=24
 .ends

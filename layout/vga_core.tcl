@@ -10,7 +10,7 @@ set load_w 60
 set load_l 0.5
 set load_nf 6
 set rd_w 1.41
-set rd_l 26
+set rd_l 24
 
 # PLACEMENT
 # Slot s (left to right) holds pair k = [lindex $order s]. This order cancels a
