@@ -798,3 +798,23 @@ mirror), and a 50 % wider span overruns it by about 70 mV at 1.62 V. A trim step
 of 3.5 % in place of 7 % would shrink the code-7 span by about 9 % and win about
 35 mV at the top, which is not enough. We keep R_S at 15 units. The stretch row
 stays unmet at 12.75 dB (ss_cold), the figure of the committed design.
+
+Chain bandwidth short at ss_cold
+--------------------------------
+
+Two stages in cascade reached 48.4 MHz at ss_cold against 50 MHz, because each
+stage gave 74 MHz and two near single-pole stages give about 0.65 of one. We
+needed about 5 % more bandwidth per stage. The output followers were 60/0.15 um
+nfet_01v8 devices with their bodies at vss, whose gate capacitance sat on the
+drain nodes and whose body effect cost gain. Each follower is now 30/0.15 um in
+its own isolated p-well tied to its output (10 fF of well capacitance is
+estimated on each output), which gave 1 dB more gain and 24 fF less per drain
+node, and the R_D halves went from 26 to 24 um to trade part of that gain for
+bandwidth. Runs: chain, bw and cmfb benches at all five corners, extracted core.
+
+- Chain bandwidth 53.4 MHz at ss_cold (48.4 before), 57.0 to 69.4 MHz elsewhere.
+- One stage: 81.9 MHz and 19.45 dB at ss_cold (74.1 MHz and 18.97 dB before),
+  dp_cap_ff 288 to 320 fF.
+- CMFB phase margin 72.0 degrees at worst (ff_hot).
+- The typical minimum gain rose with the gain, so the trim target is now 6.92 dB;
+  the trim bench's check at tt caught the old 6.66 dB (0.26 dB off).
