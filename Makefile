@@ -1,7 +1,7 @@
 CONFIG := signoff/vga.toml
 CORNER ?= tt
 PYTHON ?= python3
-BENCHES := function gain bw hd3 ripple trim noise power cmfb startup model
+BENCHES := function gain bw hd3 ripple trim noise power cmfb startup model rejection chain chain_offset chain_overload
 BLOCKS := vga_bias vga_spacing vga_router vga_ladder vga_outbuf vga_cmfb
 PDK_ROOT ?= /opt/pdk
 
