@@ -23,7 +23,7 @@ let half = 0.04/abs(v(outp) - v(outn))
 let negative = -half
 alter @vsigp[sin] = [ 0.45 $&half 10meg ]
 alter @vsign[sin] = [ 0.45 $&negative 10meg ]
-tran 1n 500n 0 1n
+tran 1n 450n 0 1n
 let vout = v(outp) - v(outn)
 wrdata hd3_max_gain.txt vout
 
@@ -35,7 +35,7 @@ let half = 0.04/abs(v(outp) - v(outn))
 let negative = -half
 alter @vsigp[sin] = [ 0.45 $&half 10meg ]
 alter @vsign[sin] = [ 0.45 $&negative 10meg ]
-tran 1n 500n 0 1n
+tran 1n 450n 0 1n
 let vout = v(outp) - v(outn)
 wrdata hd3_min_gain.txt vout
 rusage everything
