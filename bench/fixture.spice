@@ -1,4 +1,5 @@
 .param vc=0.3 vc_after=vc step_at=1 b2=1 b1=0 b0=0
+.param vccm=0.45
 
 * SOURCE
 rsourcep sigp inp 100
@@ -11,7 +12,7 @@ xdut vdd 0 inp inn outp outn vcp vcn vref trim2 trim1 trim0 vga
 * One source sets the differential control. In a transient it may step once, at
 * step_at to vc_after. The gain bench replaces its waveform with a sweep.
 vcontrol controldiff 0 dc {vc} pwl(0 {vc} {step_at} {vc} {step_at + 50n} {vc_after})
-vcontrolcm controlcm 0 0.45
+vcontrolcm controlcm 0 {vccm}
 econtrolp controlp controlcm controldiff 0 0.5
 econtroln controln controlcm controldiff 0 -0.5
 rcontrolp controlp vcp 1k
