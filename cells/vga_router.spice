@@ -1,59 +1,151 @@
 .subckt vga_router vdd vss vcp vcn rs ha hb la lb
 
+* TAIL AND FEED
+* I_S is turned around once and copied twice: sixteen units into the pair's tail and fifteen into
+* ngate. The feed to ngate never passes through the pair, so full scale does not depend on whether
+* the pair units are saturated, and rs no longer follows the control.
+xmi_1 rs rs vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ plain and long, because an lvt copy moved by 1.4 % with the drain of xmo
+xmi_2 rs rs vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmi_3 rs rs vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmi_4 rs rs vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmo_1 ptail rs vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmo_2 ptail rs vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmo_3 ptail rs vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmo_4 ptail rs vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmt_1 ptail ptail vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ plain pfet_01v8 for matching; V_dsat under 0.1 V, so the tail fits under 0.24 V at sf -40 C
+xmt_2 ptail ptail vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmt_3 ptail ptail vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmt_4 ptail ptail vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmt_5 ptail ptail vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmt_6 ptail ptail vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmt_7 ptail ptail vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmt_8 ptail ptail vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmt_9 ptail ptail vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmt_10 ptail ptail vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmt_11 ptail ptail vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmt_12 ptail ptail vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmt_13 ptail ptail vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmt_14 ptail ptail vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmt_15 ptail ptail vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmt_16 ptail ptail vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmtail_1 tail ptail vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmtail_2 tail ptail vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmtail_3 tail ptail vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmtail_4 tail ptail vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmtail_5 tail ptail vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmtail_6 tail ptail vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmtail_7 tail ptail vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmtail_8 tail ptail vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmtail_9 tail ptail vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmtail_10 tail ptail vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmtail_11 tail ptail vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmtail_12 tail ptail vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmtail_13 tail ptail vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmtail_14 tail ptail vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmtail_15 tail ptail vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmtail_16 tail ptail vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmfeed_1 ngate ptail vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ fifteen units, I_L = 16 x 15/16 I_S at minimum gain
+xmfeed_2 ngate ptail vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmfeed_3 ngate ptail vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmfeed_4 ngate ptail vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmfeed_5 ngate ptail vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmfeed_6 ngate ptail vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmfeed_7 ngate ptail vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmfeed_8 ngate ptail vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmfeed_9 ngate ptail vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmfeed_10 ngate ptail vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmfeed_11 ngate ptail vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmfeed_12 ngate ptail vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmfeed_13 ngate ptail vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmfeed_14 ngate ptail vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmfeed_15 ngate ptail vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
 * CONTROL PAIR
-* Each side is sixteen units, one into its sense node and fifteen into ngate. Whenever the vcn
-* sense is cut off, ngate therefore receives exactly 15/16 of the tail, however the tail splits.
-* The units are narrow and their wells stay at vdd, so V_SG is high enough to hold the on side
-* near saturation with ngate at 0.53 V and its gate at 0.15 V (fs, 85 C, control common mode 0.30 V).
+* Each side is sixteen units, one into its sense node and fifteen into a dump diode. Beyond either
+* end the on side falls out of saturation, and the dumps keep its split exact: each dump unit is a
+* sense diode at the same current, so at maximum gain the vcn sense unit sees the same drain voltage
+* as the other fifteen and still carries 1/16 of the side, whatever the gate voltage.
 xmp_1 psense vcp sp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sense unit
-xmp_2 ngate vcp sp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmp_3 ngate vcp sp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmp_4 ngate vcp sp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmp_5 ngate vcp sp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmp_6 ngate vcp sp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmp_7 ngate vcp sp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmp_8 ngate vcp sp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmp_9 ngate vcp sp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmp_10 ngate vcp sp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmp_11 ngate vcp sp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmp_12 ngate vcp sp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmp_13 ngate vcp sp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmp_14 ngate vcp sp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmp_15 ngate vcp sp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmp_16 ngate vcp sp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_2 dumpp vcp sp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_3 dumpp vcp sp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_4 dumpp vcp sp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_5 dumpp vcp sp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_6 dumpp vcp sp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_7 dumpp vcp sp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_8 dumpp vcp sp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_9 dumpp vcp sp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_10 dumpp vcp sp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_11 dumpp vcp sp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_12 dumpp vcp sp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_13 dumpp vcp sp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_14 dumpp vcp sp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_15 dumpp vcp sp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_16 dumpp vcp sp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmn_1 nsense vcn sn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sense unit
-xmn_2 ngate vcn sn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmn_3 ngate vcn sn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmn_4 ngate vcn sn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmn_5 ngate vcn sn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmn_6 ngate vcn sn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmn_7 ngate vcn sn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmn_8 ngate vcn sn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmn_9 ngate vcn sn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmn_10 ngate vcn sn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmn_11 ngate vcn sn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmn_12 ngate vcn sn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmn_13 ngate vcn sn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmn_14 ngate vcn sn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmn_15 ngate vcn sn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmn_16 ngate vcn sn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn_2 dumpn vcn sn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn_3 dumpn vcn sn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn_4 dumpn vcn sn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn_5 dumpn vcn sn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn_6 dumpn vcn sn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn_7 dumpn vcn sn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn_8 dumpn vcn sn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn_9 dumpn vcn sn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn_10 dumpn vcn sn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn_11 dumpn vcn sn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn_12 dumpn vcn sn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn_13 dumpn vcn sn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn_14 dumpn vcn sn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn_15 dumpn vcn sn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn_16 dumpn vcn sn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* DUMPS
+xmdp_1 dumpp dumpp vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the sense diode's unit
+xmdp_2 dumpp dumpp vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmdp_3 dumpp dumpp vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmdp_4 dumpp dumpp vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmdp_5 dumpp dumpp vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmdp_6 dumpp dumpp vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmdp_7 dumpp dumpp vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmdp_8 dumpp dumpp vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmdp_9 dumpp dumpp vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmdp_10 dumpp dumpp vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmdp_11 dumpp dumpp vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmdp_12 dumpp dumpp vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmdp_13 dumpp dumpp vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmdp_14 dumpp dumpp vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmdp_15 dumpp dumpp vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmdn_1 dumpn dumpn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmdn_2 dumpn dumpn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmdn_3 dumpn dumpn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmdn_4 dumpn dumpn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmdn_5 dumpn dumpn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmdn_6 dumpn dumpn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmdn_7 dumpn dumpn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmdn_8 dumpn dumpn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmdn_9 dumpn dumpn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmdn_10 dumpn dumpn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmdn_11 dumpn dumpn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmdn_12 dumpn dumpn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmdn_13 dumpn dumpn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmdn_14 dumpn dumpn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmdn_15 dumpn dumpn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * DEGENERATION
-xrp_1 rs rp1 vss sky130_fd_pr__res_high_po w=1.41 l=9.5 $ 12.3 kOhm a side, about four R_S, so I_S R_E tracks the replica dV_GS
-xrp_2 rp1 rp2 vss sky130_fd_pr__res_high_po w=1.41 l=9.5
-xrp_3 rp2 rp3 vss sky130_fd_pr__res_high_po w=1.41 l=9.5
-xrp_4 rp3 rp4 vss sky130_fd_pr__res_high_po w=1.41 l=9.5
-xrp_5 rp4 sp vss sky130_fd_pr__res_high_po w=1.41 l=9.5
-xrn_1 rs rn1 vss sky130_fd_pr__res_high_po w=1.41 l=9.5
-xrn_2 rn1 rn2 vss sky130_fd_pr__res_high_po w=1.41 l=9.5
-xrn_3 rn2 rn3 vss sky130_fd_pr__res_high_po w=1.41 l=9.5
-xrn_4 rn3 rn4 vss sky130_fd_pr__res_high_po w=1.41 l=9.5
-xrn_5 rn4 sn vss sky130_fd_pr__res_high_po w=1.41 l=9.5
+xrp_1 tail rp1 vss sky130_fd_pr__res_high_po w=1.41 l=9.9 $ 12.8 kOhm a side, about four R_S, so I_S R_E tracks the replica dV_GS; 9.9 um keeps the law a little wider than before the feed
+xrp_2 rp1 rp2 vss sky130_fd_pr__res_high_po w=1.41 l=9.9
+xrp_3 rp2 rp3 vss sky130_fd_pr__res_high_po w=1.41 l=9.9
+xrp_4 rp3 rp4 vss sky130_fd_pr__res_high_po w=1.41 l=9.9
+xrp_5 rp4 sp vss sky130_fd_pr__res_high_po w=1.41 l=9.9
+xrn_1 tail rn1 vss sky130_fd_pr__res_high_po w=1.41 l=9.9
+xrn_2 rn1 rn2 vss sky130_fd_pr__res_high_po w=1.41 l=9.9
+xrn_3 rn2 rn3 vss sky130_fd_pr__res_high_po w=1.41 l=9.9
+xrn_4 rn3 rn4 vss sky130_fd_pr__res_high_po w=1.41 l=9.9
+xrn_5 rn4 sn vss sky130_fd_pr__res_high_po w=1.41 l=9.9
 
 * CUT-OFF
 * The vcn sense current, less a quarter of the vcp sense current, is taken 21 times out of ngate.
-* Both ends are exact: near -300 mV the vcn sense node is off and ngate keeps 15/16 of the tail,
-* near +300 mV the subtraction (21/16) exceeds what ngate receives and the output diode turns off.
+* Both ends are exact: near -300 mV the vcn sense node is off and ngate keeps the whole feed,
+* near +300 mV the subtraction (21/16) exceeds the feed and the output diode turns off.
 * The 4/1 sense diodes sit low enough to keep the sense units saturated at a 0.30 V common mode.
 xmps_1 psense psense vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit of the sense side
 xmps_2 psense psense vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -150,5 +242,7 @@ cwire_psense psense vss 5f
 cwire_nsense nsense vss 5f
 cwire_sp sp vss 5f
 cwire_sn sn vss 5f
-
+cwire_tail tail vss 5f
+cwire_ptail ptail vss 10f
+cwire_rs rs vss 5f
 .ends vga_router

@@ -31,7 +31,9 @@ CROSSINGS = {
 REQUIRED = {
     "vga_bias": ["settle_us", "iref_ua", "itail_ua", "ispace_ua", "pload_ua", "nload_ua", "startup_share"],
     "vga_spacing": ["is_ua", "dvgs_over_w"] + [f"ratio_{code}" for code in range(8)],
-    "vga_router": ["il_min_gain_ua", "il_ratio", "residual_pct", "margin_pair", "margin_top", "margin_bottom"],
+    "vga_router": ["il_min_gain_ua", "il_ratio", "residual_pct", "margin_pair", "margin_top", "margin_bottom",
+                   "beyond_min_gain_pct", "beyond_max_gain_pct", "off_min_gain_pct", "off_max_gain_pct",
+                   "margin_tail", "margin_turn"],
     "vga_ladder": ["v_s", "a_f", "margin_cs", "margin_top", "vgs_n", "margin_tail", "margin_bottom"],
     "vga_outbuf": ["vgs_o", "isink_ua", "sink_margin_mv", "a_o"],
     "vga_cmfb": ["cm_err_mv", "cm_settle_us", "load_margin_mv", "dc_gain_db", "pm_deg", "ugf_mhz"],
