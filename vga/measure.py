@@ -212,6 +212,29 @@ def end_change(control, gain_db, width, full_scale=None):
     return changes[0], changes[1]
 
 
+def beyond_ends(control, gain_db, end, reach, tolerance=1e-6):
+    """Largest departure in dB of the gain from its value at the nearer end, for control from end to reach past it.
+
+    Returns the departures beyond the highest end first. The control must hold a point at
+    +-end and run at least to +-reach."""
+    control = _vector(control, "control", 5)
+    gain_db = _vector(gain_db, "gain", control.size)
+    if gain_db.size != control.size:
+        raise MeasureError("control and gain differ in length")
+    if not 0 < end < reach:
+        raise MeasureError("the ends must be positive and lie inside the reach")
+    if control.min() > -reach + tolerance or control.max() < reach - tolerance:
+        raise MeasureError(f"control runs from {control.min():.4g} to {control.max():.4g}, not past +-{reach:g}")
+    departures = []
+    for sign in (1, -1):
+        at_end = np.nonzero(np.abs(control - sign * end) <= tolerance)[0]
+        if at_end.size != 1:
+            raise MeasureError(f"no single point at control {sign * end:g}")
+        beyond = sign * control >= end - tolerance
+        departures.append(float(np.abs(gain_db[beyond] - gain_db[at_end[0]]).max()))
+    return departures[0], departures[1]
+
+
 def ripple_db(input_voltage, output_voltage, span):
     """Peak-to-peak ripple of the incremental gain, in dB, over |input| <= span."""
     input_voltage = _vector(input_voltage, "input", 5)

@@ -12,6 +12,8 @@ AGREEMENT_DB = 0.05
 BIAS_ON_CURRENT = 1e-6
 NOISE_BAND = 0.2e6
 SWEEP_LEVELS = np.round(0.3 - 0.005 * np.arange(121), 6)
+ENDS_LEVELS = np.round(0.6 - 0.005 * np.arange(241), 6)
+CONTROL_END = 0.3
 STATE_LARGE = 0.05
 MARGIN_TERMS = ["source", "top", "topb", "bottom", "bottomb", "router", "load", "sink", "cmfb",
                 *(f"tail{k}" for k in range(12))]
@@ -124,6 +126,18 @@ def gain(folder):
     _say("margin_mv", 1000 * smallest[0])
 
 
+def ends(folder):
+    table = measure.read_table(folder / "ends_sweep.txt", ["time", "vin", "vout", "control"])
+    gains, _, _ = measure.sweep_gain(table["time"], table["control"], table["vin"], table["vout"], ENDS_LEVELS)
+    top, bottom = measure.beyond_ends(ENDS_LEVELS, gains, CONTROL_END, ENDS_LEVELS.max())
+    _say("beyond_max_gain_db", top)
+    _say("beyond_min_gain_db", bottom)
+    _say("beyond_ends_db", max(top, bottom))
+    _say("monotonic_wide", measure.monotonic(ENDS_LEVELS, gains))
+    _say("max_gain_db", float(gains[np.isclose(ENDS_LEVELS, CONTROL_END)][0]))
+    _say("min_gain_db", float(gains[np.isclose(ENDS_LEVELS, -CONTROL_END)][0]))
+
+
 def bw(folder):
     response = measure.read_table(folder / "bw_response.txt", ["frequency", "gain_db"])
     _say("max_gain_db", response["gain_db"][0])
@@ -169,7 +183,7 @@ def noise(folder):
 
 
 def main(argv):
-    benches = {"gain": gain, "bw": bw, "hd3": hd3, "ripple": ripple, "startup": startup, "noise": noise}
+    benches = {"gain": gain, "ends": ends, "bw": bw, "hd3": hd3, "ripple": ripple, "startup": startup, "noise": noise}
     if len(argv) != 1 or argv[0] not in benches:
         print(f"usage: python3 -m vga.post {{{','.join(benches)}}}", file=sys.stderr)
         return 2
