@@ -22,12 +22,11 @@ option noopiter klu
 
 * SWEEP
 * One transient, as in the gain bench: the control ramps from +620 to -620 mV under
-* +amplitude and back under -amplitude, so the router's lag cancels to first order.
-* The ramp runs at 20 mV/us, twice the gain bench's rate, to keep the run short.
-let amplitude = 0.005
-let negative = -amplitude
+* a positive DC input and back under a negative one, so the router's lag cancels to
+* first order. The input grows from 5 to 20 mV toward minimum gain, as in the gain
+* bench. The ramp runs at 20 mV/us, twice the gain bench's rate, to keep the run short.
 set controlwave = ( 0 0.62 2e-6 0.62 64e-6 -0.62 66e-6 -0.62 128e-6 0.62 130e-6 0.62 )
-set inputwave = ( 0 $&amplitude 65e-6 $&amplitude 65.05e-6 $&negative )
+set inputwave = ( 0 0.005 2e-6 0.005 64e-6 0.02 65e-6 0.02 65.05e-6 -0.02 66e-6 -0.02 128e-6 -0.005 130e-6 -0.005 )
 alter @vcontrol[pwl] = [ $controlwave ]
 alter @vdifference[pwl] = [ $inputwave ]
 tran 0.1u 130u 0 0.5u
