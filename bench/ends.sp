@@ -23,10 +23,12 @@ option noopiter klu
 * SWEEP
 * One transient, as in the gain bench: the control ramps from +620 to -620 mV under
 * a positive DC input and back under a negative one, so the router's lag cancels to
-* first order. The input grows from 5 to 20 mV toward minimum gain, as in the gain
-* bench. The ramp runs at 20 mV/us, twice the gain bench's rate, to keep the run short.
+* first order. The ramp runs at 20 mV/us, twice the gain bench's rate, to keep the run
+* short. The input grows from 5 to 20 mV toward minimum gain, as in the gain bench, but
+* only between the control ends (18 to 48 us and 82 to 112 us). Beyond them it is held,
+* because the amplifier's own compression would otherwise read as a change of gain.
 set controlwave = ( 0 0.62 2e-6 0.62 64e-6 -0.62 66e-6 -0.62 128e-6 0.62 130e-6 0.62 )
-set inputwave = ( 0 0.005 2e-6 0.005 64e-6 0.02 65e-6 0.02 65.05e-6 -0.02 66e-6 -0.02 128e-6 -0.005 130e-6 -0.005 )
+set inputwave = ( 0 0.005 18e-6 0.005 48e-6 0.02 65e-6 0.02 65.05e-6 -0.02 82e-6 -0.02 112e-6 -0.005 130e-6 -0.005 )
 alter @vcontrol[pwl] = [ $controlwave ]
 alter @vdifference[pwl] = [ $inputwave ]
 tran 0.1u 130u 0 0.5u

@@ -64,7 +64,7 @@ def _write_sweep(folder, gain_of):
     """Control from +0.62 V to -0.62 V and back, under an input growing toward minimum gain, as the ends deck runs it."""
     time = np.linspace(0, 130e-6, 5201)
     control = np.interp(time, [0, 2e-6, 64e-6, 66e-6, 128e-6, 130e-6], [0.62, 0.62, -0.62, -0.62, 0.62, 0.62])
-    vin = np.interp(time, [0, 2e-6, 64e-6, 65e-6, 65.05e-6, 66e-6, 128e-6, 130e-6],
+    vin = np.interp(time, [0, 18e-6, 48e-6, 65e-6, 65.05e-6, 82e-6, 112e-6, 130e-6],
                     [0.005, 0.005, 0.02, 0.02, -0.02, -0.02, -0.005, -0.005])
     vout = 10 ** (gain_of(control) / 20) * vin
     rows = np.column_stack([time, vin, vout, control])
