@@ -818,3 +818,114 @@ bandwidth. Runs: chain, bw and cmfb benches at all five corners, extracted core.
 - CMFB phase margin 72.0 degrees at worst (ff_hot).
 - The typical minimum gain rose with the gain, so the trim target is now 6.92 dB;
   the trim bench's check at tt caught the old 6.66 dB (0.26 dB off).
+
+Gain folding back beyond the control ends
+-----------------------------------------
+
+An AGC integrator winds the control past its ends, so the gain must hold its end
+value beyond +-300 mV. The ends bench (bench/ends.sp, control from +600 to -600 mV
+and back, extracted core) found four failures with the router of fe71c35, at a
+control common mode of 0.30 or 0.55 V:
+
+=========  ===========  ======================  ======================  =========
+Corner     Common mode  Beyond +300 mV (dB)     Beyond -300 mV (dB)     Monotonic
+=========  ===========  ======================  ======================  =========
+fs_hot     0.30 V       0.705                   0.834                   no
+ff_hot     0.30 V       0.001                   0.111                   no
+ss_cold    0.55 V       0.001                   0.118                   yes
+sf_cold    0.55 V       0.001                   0.201                   yes
+=========  ===========  ======================  ======================  =========
+
+There were two causes.
+
+- At fs and ff, 85 C and 0.30 V, the on-side pair units leave saturation when
+  their gate falls below about 0.15 V. The sense unit drains into a lower node
+  than the fifteen units into ngate, so it takes more than 1/16 of the side. At
+  the minimum-gain end ngate then receives less than 15/16 of the tail and I_L
+  falls by 10 % at -600 mV (router testbench, fs 85 C). At the maximum-gain end
+  the vcn sense unit loses current to the fifteen units, whose drain the cut-off
+  has pulled low, so the cut-off no longer exceeds what ngate receives and 8.6 %
+  of full scale returns at +600 mV.
+- At ss and sf, -40 C and 0.55 V, the pair's tail node rs follows the lower
+  control gate. It falls from 1.36 to 1.25 V between -300 and -600 mV (sf -40 C,
+  1.62 V), where the spacing output is leaving saturation, so I_S and I_L rise by
+  2.7 %.
+
+A level shift of the control gates was considered and not built. The pair's
+source sits one PMOS V_SG above its gate, and that V_SG (8/1 um pfet_01v8_lvt at
+0.9 uA, well at its source) is 0.23 V at fs 85 C and 0.74 V at sf -40 C. fs 85 C
+needs about 0.27 V more at a 0.30 V common mode, while at sf -40 C and 0.55 V rs
+already stands at 1.38 V of a 1.62 V supply. A shift that follows the PMOS adds
+the most where there is no room, and a shift of either sign leaves the tail
+moving with the control. A clamp on the gates was also rejected without a run,
+because a MOS clamp needs about 0.2 V to go from harmless at the end to holding,
+which is most of the 300 mV it would have to guard.
+
+The fix takes full scale off the pair. I_S from the spacing block enters an NMOS
+diode at rs (four 2/4 um nfet_01v8 units) and is turned around into a PMOS diode
+(sixteen 8/2 um pfet_01v8 units). That diode is copied sixteen times into the
+pair's tail and fifteen times straight into ngate. Each pair unit except the two
+sense units now drains into a dump diode of fifteen sense-diode units, so every
+unit of a side sees the same drain voltage at maximum gain. Beyond either end the
+on side may leave saturation, and nothing follows from it:
+
+- at the minimum-gain end ngate receives the fixed feed whatever the pair does,
+  and the cut-off stays off, because the off side carries under 0.2 % of the tail;
+- at the maximum-gain end the vcn sense unit and its fifteen neighbours see the
+  same drain voltage, so the sense unit keeps 1/16 of the side and the cut-off
+  exceeds the feed by the same 40 % as before;
+- rs sits at one NMOS V_GS (0.76 to 0.83 V), no longer moves with the control, and
+  the spacing output runs far from its edge.
+
+Two trials failed on the way:
+
+- The turnaround first used four 5/2 um nfet_01v8_lvt units. The copy moved with
+  the drain of the output device, and full scale rose by 3.6 % at tt and 2.6 % at
+  fs 85 C against the old router (router testbench fed by the spacing cell at
+  code 4, control common mode 0.45 V). The plain 2/4 um units leave it within
+  +0.2 to +1.9 % over the five corners, because rs no longer sags into the
+  spacing output's droop.
+- With the old degeneration (9.5 um units) the law narrowed to 283.0 mV at tt,
+  against 285.6 mV with the old router (a DC sweep of two amplifiers at opposite
+  small inputs in plain ngspice, schematic core, a scratch deck outside the
+  project). 10.2 um units put the law back at its old peak slope, but the
+  minimum-gain end then moved by 0.0098 dB over its last 20 mV at ff_hot, 85 C,
+  1.98 V, against 0.0053 dB with 9.9 um units (gain bench with a fixed 5 mV
+  input, as it stood at bff653e, extracted core). The units are now 9.9 um.
+
+Results of the fix (extracted core unless marked):
+
+- Ends bench at all five corners and both common modes: at most 0.0026 dB beyond
+  either end (ff_hot, 0.55 V), monotonic everywhere. The same bench on the old
+  router missed at the four cases of the table.
+- Router testbench at the four crossings of `make crossings` (schematic, tail
+  14 uA): I_L moves by at most 0.014 % of full scale beyond either end (ff 85 C),
+  and the off side carries at most 0.17 % of the tail at +-600 mV (fs 85 C,
+  0.30 V). There the on side's V_SD is 76 mV short of its V_dsat beyond the ends,
+  which the dumps make harmless. At -300 mV its margin is -11 mV (-83 mV with the
+  old router), because the dumps sit lower than ngate, and 0.009 uA is left at
+  +300 mV (0.77 uA before).
+- Gain bench, all five corners with all eight conditions and the default: the span
+  is wider at every corner (289.8 against 285.8 mV at tt, 236.6 to 338.4 mV over
+  all runs), the peak slope is 0.5 to 1.0 dB/V higher at the corners' own
+  conditions (49.6 against 48.8 dB/V at tt), and the end changes are at most
+  0.0054 dB (ff_hot, 85 C). The range is 12.82 dB at worst (ss_cold, code 3)
+  against 12.81 dB, monotonic everywhere, and the sweep agrees with the AC points
+  within 0.0074 dB.
+- The smallest headroom margin is 15.6 mV (sf_cold, 85 C, 1.62 V, input 0.50 V,
+  the top mirror of ladder B) against 20.3 mV with the old router at the same
+  condition. The gain
+  bench's router term still reads ngate, which the pair no longer drains into,
+  so it now understates the pair's margin.
+- Minimum gain no longer depends on the control common mode: 6.835 and 6.837 dB
+  at 0.30 and 0.55 V at tt (6.899 and 6.946 dB before).
+- Input-referred noise 8.31 and 9.44 nV/rtHz at tt and fs_hot (8.31 and
+  9.46 before), supply power 3.879 mW at tt (3.789 mW before, the extra is the
+  turnaround and the feed), and a function span of 13.55 dB at tt.
+
+Figures against the old router come from the same benches on a copy of fb7f013
+with the ends bench and the vccm parameter added. The ends and gain runs of the
+fix are from 919625d and 248687c. The bw, hd3, ripple, trim, model, cmfb, startup
+and chain benches were not run on the fix after the merge of fb7f013. Before it,
+the model bench gave 0.085 and 0.140 dB at tt and fs_hot. No self-biased part was
+added, so there is no new start-up case.

@@ -111,8 +111,8 @@ gain, which must stay at 100 MHz or above. The same CI run gave 117.7, 109.1 and
 134.1 MHz at tt, ss_cold and ff_hot (extracted).
 
 The control law comes from a degenerated router pair. The 10 % to 90 % span of the
-gain range covers 286 mV of the control at tt (235 to 333 mV over the corners and
-conditions, gain bench, extracted core), with a peak slope of 48 dB/V, short of
+gain range covers 290 mV of the control at tt (237 to 338 mV over the corners and
+conditions, gain bench, extracted core), with a peak slope of 50 dB/V, short of
 the 400 mV aimed at after three recorded attempts, and `signoff/pending` lists it.
 The control common mode may lie anywhere from 0.30 to 0.55 V. Both ends, and the
 passive crossing ss with low resistance and capacitance, were run once in the gain
