@@ -923,9 +923,14 @@ Results of the fix (extracted core unless marked):
   9.46 before), supply power 3.879 mW at tt (3.789 mW before, the extra is the
   turnaround and the feed), and a function span of 13.55 dB at tt.
 
+- Trim bench at tt: the code-4 minimum gain now sits 0.087 dB below the trim
+  target of 6.92 dB (0.0003 dB with the old router), inside the bench's 0.2 dB
+  check. min_gain_err_ends_db is 0.648 and 0.261 dB at -40 and 85 C (0.659 and
+  0.417 dB before), and model_agreement 0.084 dB at tt.
+
 Figures against the old router come from the same benches on a copy of fb7f013
 with the ends bench and the vccm parameter added. The ends and gain runs of the
-fix are from 919625d and 248687c. The bw, hd3, ripple, trim, model, cmfb, startup
-and chain benches were not run on the fix after the merge of fb7f013. Before it,
-the model bench gave 0.085 and 0.140 dB at tt and fs_hot. No self-biased part was
-added, so there is no new start-up case.
+fix are from 919625d and 248687c. The bw, hd3, ripple, cmfb, startup and chain
+benches were not run on the fix, trim and model only at tt after the merge of
+fb7f013 (model 0.140 dB at fs_hot before it). No self-biased part was added, so
+there is no new start-up case.
