@@ -176,7 +176,7 @@ xmk_20 ngate nsense vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=
 xmk_21 ngate nsense vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * BOTTOM MIRROR
-xmd ngate ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ V_GS under 0.5 V at ff 85 C keeps the pair saturated
+xmd ngate ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ unit of the bottom mirror; the pair no longer drains here
 xmla_1 la ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ sixteen units each, I_L = 16 x 15/16 I_S = 15 I_S
 xmla_2 la ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xmla_3 la ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
