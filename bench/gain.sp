@@ -25,7 +25,7 @@ vloadcopy loadcopy 0 {vdd - 0.6}
 
 .save v(difference) v(outp) v(outn) v(controldiff) v(vcp) v(vdd)
 .save v(xdut.xladdera.vs) v(xdut.ta0) v(xdut.tb0) v(xdut.ta11) v(xdut.tb11) v(xdut.dp) v(xdut.dn)
-.save v(xdut.xrouter.ngate) v(xdut.xcmfb.tail)
+.save v(xdut.xrouter.dumpp) v(xdut.xcmfb.tail)
 .save v(xdut.xcore.tail0) v(xdut.xcore.tail1) v(xdut.xcore.tail2) v(xdut.xcore.tail3)
 .save v(xdut.xcore.tail4) v(xdut.xcore.tail5) v(xdut.xcore.tail6) v(xdut.xcore.tail7)
 .save v(xdut.xcore.tail8) v(xdut.xcore.tail9) v(xdut.xcore.tail10) v(xdut.xcore.tail11)
@@ -129,7 +129,7 @@ let top = supply - v(xdut.ta0) - 0.05 - abs(@m.xdut.xrouter.xmha_1.msky130_fd_pr
 let topb = supply - v(xdut.tb0) - 0.05 - abs(@m.xdut.xrouter.xmhb_1.msky130_fd_pr__pfet_01v8[vdsat])
 let bottom = v(xdut.ta11) - 0.05 - abs(@m.xdut.xrouter.xmla_1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 let bottomb = v(xdut.tb11) - 0.05 - abs(@m.xdut.xrouter.xmlb_1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let router = v(vcp) + abs(@m.xdut.xrouter.xmp_2.msky130_fd_pr__pfet_01v8_lvt[vth]) - v(xdut.xrouter.ngate)
+let router = v(vcp) + abs(@m.xdut.xrouter.xmp_2.msky130_fd_pr__pfet_01v8_lvt[vth]) - v(xdut.xrouter.dumpp)
 let load = supply - (v(xdut.dp) + v(xdut.dn))/2 - 0.19 - abs(@m.xloadcopy.msky130_fd_pr__pfet_01v8[vdsat])
 let sink = (v(outp) + v(outn))/2 - 0.16 - abs(@m.xdut.xoutbuf.xmsp_1.msky130_fd_pr__nfet_01v8[vdsat])
 let cmfb = supply - v(xdut.xcmfb.tail) - abs(@m.xdut.xcmfb.xmt.msky130_fd_pr__pfet_01v8_lvt[vdsat])
