@@ -18,9 +18,9 @@ xrouter vdd vss vcp vcn rs ta0 tb0 ta11 tb11 vga_router
 xladdera vdd vss inp pbias ta0 ta1 ta2 ta3 ta4 ta5 ta6 ta7 ta8 ta9 ta10 ta11 vga_ladder
 xladderb vdd vss inn pbias tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 vga_ladder
 xcore vdd vss ta0 ta1 ta2 ta3 ta4 ta5 ta6 ta7 ta8 ta9 ta10 ta11
-+ tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 dp dn itail pcm vga_core
++ tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 dp dn itail pcm dmid vga_core
 xoutbuf vdd vss dp dn outp outn nbias vga_outbuf
-xcmfb vdd vss outp outn vref nbias pcmdrive vga_cmfb
+xcmfb vdd vss outp outn vref nbias pcmdrive dp dn dmid vga_cmfb
 vprobe pcmdrive pcm dc 0 ac 0
 iprobe vss pcm dc 0 ac 0
 cwire_pbias pbias vss 40f
@@ -28,6 +28,9 @@ cwire_nbias nbias vss 30f
 cwire_pcm pcm vss 20f
 cwire_run_dp dp vss 10f
 cwire_run_dn dn vss 10f
+cwire_clamp_dp dp vss 5f
+cwire_clamp_dn dn vss 5f
+cwire_dmid dmid vss 5f
 .ends
 
 .control

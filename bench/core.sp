@@ -24,9 +24,9 @@ rtapb sourceb tapb 250
 
 * CORE, OUTPUT STAGE AND CMFB
 xdut vdd 0 tapa tapa tapa tapa tapa tapa tapa tapa tapa tapa tapa tapa
-+ tapb tapb tapb tapb tapb tapb tapb tapb tapb tapb tapb tapb dp dn itail pcm vga_core
++ tapb tapb tapb tapb tapb tapb tapb tapb tapb tapb tapb tapb dp dn itail pcm dmid vga_core
 xbuf vdd 0 dp dn outp outn nbias vga_outbuf
-xcmfb vdd 0 outp outn vref nbias pcm vga_cmfb
+xcmfb vdd 0 outp outn vref nbias pcm dp dn dmid vga_cmfb
 clp outp 0 0.15p $ next-stage input
 cln outn 0 0.15p $ next-stage input
 

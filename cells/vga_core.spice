@@ -1,5 +1,5 @@
 .subckt vga_core vdd vss ta0 ta1 ta2 ta3 ta4 ta5 ta6 ta7 ta8 ta9 ta10 ta11
-+ tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 dp dn itail pcm
++ tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 dp dn itail pcm dmid
 
 * GAIN PAIRS
 * Pair k compares tap k of ladder A with tap 11-k of ladder B. The A device

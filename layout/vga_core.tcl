@@ -76,7 +76,7 @@ proc tap {x0 y0 x1 y1} {
 }
 
 # Ports are numbered in the order of the schematic's .subckt line.
-set ports {vdd vss ta0 ta1 ta2 ta3 ta4 ta5 ta6 ta7 ta8 ta9 ta10 ta11 tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 dp dn itail pcm}
+set ports {vdd vss ta0 ta1 ta2 ta3 ta4 ta5 ta6 ta7 ta8 ta9 ta10 ta11 tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 dp dn itail pcm dmid}
 proc pin {name layer x0 y0 x1 y1} {
     box [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x1] [format %.3fum $y1]
     label $name c $layer
@@ -350,8 +350,9 @@ pin pcm m2 [expr {$xs(xlp) - 0.2}] [expr {$pad_y - 0.2}] [expr {$xs(xln) + 0.2}]
 
 # R_D
 # The two halves lie end to end over the substrate above the deep n-well, dmid
-# joined between them. dp and dn drop on metal 3 from the outer ends to the
-# upper track, on the n-well walls between slots 0 and 1 and slots 10 and 11.
+# joined between them and pinned there for the common-mode parts outside the
+# core. dp and dn drop on metal 3 from the outer ends to the upper track, on the
+# n-well walls between slots 0 and 1 and slots 10 and 11.
 # An end contact's centre lies 1.08 um inside the end of the resistor cell.
 set rd_gap 13.44
 set rd_cell [expr {$rd_l + 4.16}]
@@ -366,6 +367,7 @@ foreach name {xrd1 xrd2} side {-1 1} {
 }
 set x [expr {$rd_gap / 2 + 1.08}]
 rect m1 [expr {$centre - $x}] [expr {$rd_y - 0.2}] [expr {$centre + $x}] [expr {$rd_y + 0.2}]
+pin dmid m1 [expr {$centre - $x}] [expr {$rd_y - 0.2}] [expr {$centre + $x}] [expr {$rd_y + 0.2}]
 
 # DRAIN BUSES
 # The tracks cross at the array centre. dp steps down on metal 3, and dn steps

@@ -84,13 +84,13 @@ vdrive drive 0 dc 0 pwl(0 -{PAIR_SWEEP} {{ramp_end}} {PAIR_SWEEP})
 btapa ta0 tapa v = v(drive)/2
 btapb tb0 tapb v = -v(drive)/2
 {{taps}}
-xcore vdd 0 {TAPS_A} {TAPS_B} dp dn itail pcm vga_core
+xcore vdd 0 {TAPS_A} {TAPS_B} dp dn itail pcm dmid vga_core
 """
 
 # Core with its output followers and CMFB, taps held at the follower source
 # level: the transfer from a differential drain current to the output.
 OUTPUT = PREAMBLE + CORE + """xoutbuf vdd 0 dp dn outp outn nbias vga_outbuf
-xcmfb vdd 0 outp outn vref nbias pcm vga_cmfb
+xcmfb vdd 0 outp outn vref nbias pcm dp dn dmid vga_cmfb
 vref vref 0 0.45
 idp 0 dp dc 0 ac 0.5
 idn 0 dn dc 0 ac -0.5

@@ -23,7 +23,8 @@ xmcp dp cas sp 0 sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=12 ad=3.48 as=4.06 pd=27.
 xmsp sp sinkbias 0 0 sky130_fd_pr__nfet_01v8 w=24 l=1 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
 xmcn dn cas sn 0 sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
 xmsn sn sinkbias 0 0 sky130_fd_pr__nfet_01v8 w=24 l=1 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
-xrd dp dn 0 sky130_fd_pr__res_high_po w=1.41 l=46.6
+xrd1 dp dmid 0 sky130_fd_pr__res_high_po w=1.41 l=23.3
+xrd2 dn dmid 0 sky130_fd_pr__res_high_po w=1.41 l=23.3
 cdp dp 0 250f
 cdn dn 0 250f
 
@@ -37,7 +38,7 @@ cln outn 0 0.15p
 * iprobe the current injection, each in its own AC run with the other at zero.
 * tv = -v(pcmdrv)/v(pcm), ti = -i(vprobe)/(1+i(vprobe)), and the loop gain is
 * (tv*ti-1)/(tv+ti+2), which keeps the loading on both sides of the break.
-xcmfb vddcmfb 0 outp outn vref nbias pcmdrv vga_cmfb
+xcmfb vddcmfb 0 outp outn vref nbias pcmdrv dp dn dmid vga_cmfb
 vprobe pcmdrv pcm dc 0 ac 0
 iprobe 0 pcm dc 0 ac 0
 
@@ -66,8 +67,8 @@ let load_margin_mv = (v(vdd) - v(dp) - load_vdsat - 0.19)*1000
 print load_margin_mv
 let v_pcasc = v(xcmfb.pcasc)
 let v_ncasc = v(xcmfb.ncasc)
-let casc_n_margin_mv = (v(xcmfb.p2) - v(xcmfb.c6) - @m.xcmfb.xm6c.msky130_fd_pr__nfet_01v8[vdsat])*1000
-let casc_p_margin_mv = (v(xcmfb.c8) - v(pcmdrv) - abs(@m.xcmfb.xm8c.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1000
+let casc_n_margin_mv = (v(xcmfb.p2) - v(xcmfb.c6) - @m.xcmfb.xm6c_1.msky130_fd_pr__nfet_01v8[vdsat])*1000
+let casc_p_margin_mv = (v(xcmfb.c8) - v(pcmdrv) - abs(@m.xcmfb.xm8c_1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1000
 print v_pcasc v_ncasc casc_n_margin_mv casc_p_margin_mv
 
 alter vprobe acmag=1
