@@ -761,3 +761,121 @@ for example R_D's centre held at the drains' working level, a second
 common-mode loop for the high frequencies, or tails with more output
 resistance. All of these lie in vga_core or vga_cmfb. `signoff/pending` lists
 the row.
+
+Drain common mode held through the centre of R_D
+------------------------------------------------
+
+The fix gives the drains' common mode a fast path of its own. R_D's centre,
+dmid, is now a port of vga_core (a metal 1 pin on the link between the two
+halves), and vga_cmfb holds three additions:
+
+- a 5 pF MIM capacitor from dmid to pcm, so a common-mode step at the drains
+  reaches the loads' gates at once, through R_D/4;
+- four pfet_01v8_lvt diodes, one each way across each half of R_D, which hold
+  the drains within about 1 V of each other;
+- output mirrors at the full ratio of the CMFB pair (21 uS in place of 5.3 uS),
+  and the compensation resistor at 1.8 kOhm in place of 3.6 kOhm.
+
+A rerun of the chain_overload bench on the tree before the change gave 179, 277,
+400, 220 and 198 mV at tt, ss_cold, ff_hot, fs_hot and sf_cold (extracted core),
+so ff_hot had moved from the 380 mV of the table above. The attempts below were
+made in scratch copies of that bench's deck with the extracted core, three-cycle
+burst, unless a figure names a `signoff sim` run.
+
+Capacitor from dmid to ground
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+An nfet_01v8 MOS capacitor with its gate on dmid gave 126 mV at tt with about
+5 pF and 111 mV with about 20 pF, and recovery grew to 1.03 us. The common-mode
+current has a mean of about 10 uA over the burst besides its 20 MHz part. The
+mean charges any capacitor (dmid fell 110 mV on 20 pF in 300 ns), and the CMFB
+pair can't correct it in time, because its output mirror passes 0.3 uA into
+9 pF. pcm moved by less than 10 mV during the burst.
+
+Capacitor from dmid to pcm
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the capacitor to pcm the loads answer the drains' common mode directly.
+2 pF gave 47.8 mV at tt but 141 mV at ff_hot. There the drains still parted by
+1.6 V, the low drain sat about 0.8 V below its rest, and its follower's sink left
+saturation, so the output common mode rose at every peak of the swing. A MOS
+capacitor can't take this place, because dmid sits only 0.1 V above pcm at
+ff_hot.
+
+Clamp across the halves of R_D
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+pfet_01v8_lvt diodes of 20/0.35 um with their wells at their sources, one each
+way across each half of R_D, gave 298 mV at ff_hot and 276 mV at ss_cold alone,
+because the drains then fall together as with the earlier clamps. With the 2 pF capacitor they gave 17 mV at ff_hot and 46.6 mV at
+ss_cold, but recovery took 2.15 us at ss_cold. Once the capacitor couples dmid
+to pcm, the slow loop must recharge it, and its pole is the CMFB pair's
+transconductance over the capacitor. With the wells at vdd, mirrors at the full
+ratio and 5 pF gave 13 to 39 mV at the five corners with recovery within
+0.72 us.
+
+Phase margin and drain pole
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The cmfb bench then gave 53.2 to 55.3 degrees at the five corners. The loop
+through the capacitor and the loads crosses at 200 to 290 MHz, and the
+compensation resistor sets its gain at high frequency. A resistor in series
+with the capacitor lowered the margin further (48.7 and 49.6 degrees at tt for
+about 2 and 5 kOhm). With the compensation resistor at 1.0 kOhm the margin was
+84 to 86 degrees, but ss_cold reached 49.5 mV, since that loop is also what holds
+the drains at 20 MHz. 1.8 kOhm gave 67.0 to 69.0 degrees and 44.6 mV with these
+diodes, and 65.9 to 68.0 degrees with the narrower diodes below. The loop gain
+crosses 0 dB once and is -18 dB or less at 1 GHz (ss_cold and ff_hot).
+
+The 20/0.35 um diodes added 26 fF to each drain node and took the drain pole to
+99.6 MHz at ss_cold (core bench). 10/0.35 um diodes in two fingers, with the
+middle strip on the drain, add 13 fF. nfet_01v8_lvt diodes of 8/0.15 um add 12 fF
+but clamp too high (67.8 mV at ff_hot). PMOS diodes with their wells at their
+sources gave 46.8 mV at ss_cold against 49.5 mV, but put the wells' capacitance,
+which the schematic does not model, on the drains, so the wells stay at vdd.
+
+Results
+~~~~~~~
+
+Runs: `signoff sim signoff/vga.toml` with the bench named, at all five corners
+unless a line says otherwise, and `signoff run signoff/vga_core.toml` (drain
+pole, DRC, LVS and the planted layout fault), extracted core.
+
+=========  ===============  ==============  ===============  ===============
+Corner     Overload CM      Recovery (us)   CMFB margin      Drain pole
+           (mV)                             (degrees)        (MHz)
+=========  ===============  ==============  ===============  ===============
+tt         21.0             0.35            66.1             112.6
+ss_cold    44.5             0.63            65.9             104.0
+ff_hot     34.1             0.36            66.6             128.5
+fs_hot     32.2             0.59            68.0
+sf_cold    23.0             0.81            67.9
+=========  ===============  ==============  ===============  ===============
+
+The excursion is now a ripple at twice the burst frequency, largest at the peaks
+of the swing at ss_cold, where the high drain's load is in triode. A five-cycle
+burst gives 44.5 mV at ss_cold and 36.4 mV at ff_hot (scratch deck). The deck
+takes 26 to 30 s per corner.
+
+The other figures from the same runs:
+
+- bw: maximum gain 18.97 dB at worst (ss_cold), bandwidth 71.3 MHz at worst
+  over the corners and 68.4 MHz at ss_cold, 85 C, 1.62 V, against 74.3 and
+  71.1 MHz in the whole sign-off run of fe71c35;
+- hd3 with 8 samples at tt, ss_cold and ff_hot: -62.9 dBc at maximum gain and
+  -61.0 dBc at minimum gain at worst, both at ss_cold;
+- rejection: -92.2 dB from the common mode and -87.9 dB from the supply at
+  worst (ss_cold), against -78.7 and -87.1 dB before;
+- noise 9.42 nV/rtHz at worst (fs_hot), power 3.79 mW at tt;
+- function 13.08 dB of span at worst (sf_cold), startup 1.32 us at worst and
+  start-up branch 0.41 %;
+- model at tt: 0.088 dB;
+- gain at tt and ss_cold at 27 C, 1.8 V and 0.45 V, and at fs_hot and ff_hot at
+  -40 C, 1.62 V and 0.40 V: output common mode within 7.6 mV (fs_hot, 9.9 mV
+  there before);
+- chain: range 26.27 dB at worst, bandwidth 46.5 MHz at ss_cold (48.4 MHz
+  before) and 50.5 MHz at fs_hot.
+
+The gain bench was not run over its whole set of conditions, and trim, ripple
+and chain_offset were not run. The chain bandwidth at ss_cold moves further
+from its 50 MHz row, because the diodes and their wiring load the drains.
