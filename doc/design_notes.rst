@@ -1052,3 +1052,28 @@ The other figures from the same runs:
 The gain bench was not run over its whole set of conditions, and trim, ripple
 and chain_offset were not run. The chain bandwidth at ss_cold moves further
 from its 50 MHz row, because the diodes and their wiring load the drains.
+
+Overload clamps against the minimum-gain ripple
+-----------------------------------------------
+
+The lvt diodes across the R_D halves start to conduct well before overload at
+fast PMOS and 85 C, where their threshold is lowest. With the 10/0.35 um clamps
+the ripple at minimum gain after trim is 0.80 dB at fs_hot, 85 C (0.09 dB with
+the clamps removed), inside the 1 dB limit, and every other corner stays at or
+under 0.19 dB (trim bench, all five corners, extracted core). Weaker clamps
+lower the ripple but give up the overload row, because the knee of a MOS diode
+moves with it (trim bench at fs_hot 85 C and chain_overload bench, extracted core):
+
+=================  ===========  ====================  ==================
+Clamp (W/L, um)    Ripple (dB)  Overload ff_hot (mV)  Overload tt (mV)
+=================  ===========  ====================  ==================
+10/0.35            0.80         41.1                  21.3
+8/0.5              0.22         90.5                  60.4
+6/0.5              0.20         100.8                 62.7
+4/1                0.10         137.3                 72.8
+2/2                0.09         150.8                 74.8
+=================  ===========  ====================  ==================
+
+We keep 10/0.35 um, so the overload row holds at every corner and the ripple
+row keeps 0.2 dB of margin at fs_hot. A clamp with a sharper knee than one MOS
+diode would give the ripple back.
