@@ -1077,3 +1077,16 @@ Clamp (W/L, um)    Ripple (dB)  Overload ff_hot (mV)  Overload tt (mV)
 We keep 10/0.35 um, so the overload row holds at every corner and the ripple
 row keeps 0.2 dB of margin at fs_hot. A clamp with a sharper knee than one MOS
 diode would give the ripple back.
+
+Metal-3 drop off the n-well wall after R_D was shortened
+--------------------------------------------------------
+
+When the R_D halves went from 26 to 24 um, the gap between them stayed a fixed
+13.44 um in the layout script, so the outer end contacts moved 2 um inward. The
+right half's metal-3 drop to the upper track then landed at x = 76.76 um, beside
+slot 10's metal-3 strap instead of on the n-well wall at 78.76 um, and the core's
+DRC (signoff/vga_core.toml in CI) failed met3.2 spacing at x = 76.4 to 76.6 um.
+The gap is now computed from rd_l so that both outer end contacts sit on the
+walls between slots 0 and 1 and slots 10 and 11 for any length. With it the
+core's configuration ends in SIGNOFF PASS (DRC, LVS, extraction; stress_offset
+0.0 mV and drain_pole 119.0 to 149.6 MHz, `signoff run signoff/vga_core.toml`).

@@ -353,9 +353,11 @@ pin pcm m2 [expr {$xs(xlp) - 0.2}] [expr {$pad_y - 0.2}] [expr {$xs(xln) + 0.2}]
 # joined between them and pinned there for the common-mode parts outside the
 # core. dp and dn drop on metal 3 from the outer ends to the upper track, on the
 # n-well walls between slots 0 and 1 and slots 10 and 11.
-# An end contact's centre lies 1.08 um inside the end of the resistor cell.
-set rd_gap 13.44
+# An end contact's centre lies 1.08 um inside the end of the resistor cell, so
+# the gap between the halves follows from the length that lands the outer end
+# contacts on those walls.
 set rd_cell [expr {$rd_l + 4.16}]
+set rd_gap [expr {2 * (11 * $slot_w - $centre - $rd_cell + 1.08)}]
 foreach name {xrd1 xrd2} side {-1 1} {
     set x [expr {$centre + $side * ($rd_gap + $rd_cell) / 2}]
     device $name $resistor $x $rd_y [list l $rd_l guard 0] 1
