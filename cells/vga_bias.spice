@@ -4,14 +4,7 @@
 xmp1 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 20 uA diode, the pbias reference
 xmp2 nbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.52 l=2 nf=1 ad=2.181 as=2.181 pd=15.62 ps=15.62 $ narrowed from 8 to offset the narrow-width gain
 xmn1 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA diode, the nbias reference
-xmn2_1 pbias nbias deg vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ eight copies of xmn1 at twice its current
-xmn2_2 pbias nbias deg vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmn2_3 pbias nbias deg vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmn2_4 pbias nbias deg vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmn2_5 pbias nbias deg vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmn2_6 pbias nbias deg vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmn2_7 pbias nbias deg vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmn2_8 pbias nbias deg vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn2_1 pbias nbias deg vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 mult=8 $ eight copies of xmn1 at twice its current
 xr1 deg deg1 vss sky130_fd_pr__res_high_po w=5.73 l=2.25 $ 20 R_u set 20 uA at tt
 xr2 deg1 deg2 vss sky130_fd_pr__res_high_po w=5.73 l=2.25
 xr3 deg2 deg3 vss sky130_fd_pr__res_high_po w=5.73 l=2.25

@@ -8,18 +8,8 @@ xmfp vdd dp outp outp sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=3 ad=4.35 as=5.8 pd
 xmfn vdd dn outn outn sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=3 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ 60 uA, no body effect
 
 * SINKS
-xmsp_1 outp nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 6 copies of the nbias diode, 60 uA
-xmsp_2 outp nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmsp_3 outp nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmsp_4 outp nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmsp_5 outp nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmsp_6 outp nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmsn_1 outn nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 6 copies of the nbias diode, 60 uA
-xmsn_2 outn nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmsn_3 outn nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmsn_4 outn nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmsn_5 outn nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmsn_6 outn nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsp_1 outp nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=6 mult=6 $ 6 copies of the nbias diode, 60 uA
+xmsn_1 outn nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=6 mult=6 $ 6 copies of the nbias diode, 60 uA
 
 cwire_outp outp vss 10f
 cwire_outn outn vss 10f

@@ -1,56 +1,11 @@
 .subckt vga_spacing vdd vss ispace trim2 trim1 trim0 rs
 
 * INPUT MIRROR
-xmd_1 ispace ispace vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit devices so xmr is exactly a quarter
-xmd_2 ispace ispace vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmd_3 ispace ispace vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmd_4 ispace ispace vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmd_1 ispace ispace vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4 $ unit devices so xmr is exactly a quarter
 xmr pref ispace vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2.5 uA
-xmpr_1 pref pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 0.5 uA per unit, L=4 for output resistance
-xmpr_2 pref pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmpr_3 pref pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmpr_4 pref pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmpr_5 pref pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmpa_1 g pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 10 uA
-xmpa_2 g pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmpa_3 g pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmpa_4 g pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmpa_5 g pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmpa_6 g pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmpa_7 g pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmpa_8 g pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmpa_9 g pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmpa_10 g pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmpa_11 g pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmpa_12 g pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmpa_13 g pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmpa_14 g pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmpa_15 g pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmpa_16 g pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmpa_17 g pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmpa_18 g pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmpa_19 g pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmpa_20 g pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmpb_1 sense pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 10 uA
-xmpb_2 sense pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmpb_3 sense pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmpb_4 sense pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmpb_5 sense pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmpb_6 sense pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmpb_7 sense pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmpb_8 sense pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmpb_9 sense pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmpb_10 sense pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmpb_11 sense pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmpb_12 sense pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmpb_13 sense pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmpb_14 sense pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmpb_15 sense pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmpb_16 sense pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmpb_17 sense pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmpb_18 sense pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmpb_19 sense pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmpb_20 sense pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmpr_1 pref pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=5 mult=5 $ 0.5 uA per unit, L=4 for output resistance
+xmpa_1 g pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=20 mult=20 $ 10 uA
+xmpb_1 sense pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=20 mult=20 $ 10 uA
 
 * REPLICA PAIR
 * xm2 is diode-connected and xmf holds the drain of xm1 one V_GS above x, so both replicas see
@@ -80,26 +35,7 @@ xr15 x14 vss vss sky130_fd_pr__res_high_po w=5.73 l=2.25
 
 * LOOP
 xmf y sense x vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.3 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ lvt follower, sense lands within 40 mV of g - x
-xmpf_1 y y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ carries the R_S current less 10 uA
-xmpf_2 y y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmpf_3 y y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmpf_4 y y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmpf_5 y y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmpf_6 y y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmpf_7 y y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmpf_8 y y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmpf_9 y y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmpf_10 y y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmpf_11 y y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmpf_12 y y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmpf_13 y y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmpf_14 y y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmpf_15 y y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmpf_16 y y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmpf_17 y y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmpf_18 y y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmpf_19 y y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmpf_20 y y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmpf_1 y y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=20 mult=20 $ carries the R_S current less 10 uA
 
 * COMPENSATION
 xcs vdd sense vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.14 pF, step overshoot from 35 to 2 percent at ff
@@ -108,45 +44,19 @@ xcs vdd sense vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 p
 * R_S is sized for about 20 uA so that xmpf still conducts at ss -40 C, where I_S falls by a quarter.
 * A leg unit copies one xmpf unit and one xmpb unit, so it carries 1/20 of the R_S current,
 * which is 0.07 of the code-4 output. Switching in series keeps the load on y the same at every code.
-xmyfix_1 legfix y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmyfix_2 legfix y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmyfix_3 legfix y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmyfix_4 legfix y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmyfix_5 legfix y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmyfix_6 legfix y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmyfix_7 legfix y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmyfix_8 legfix y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmyfix_9 legfix y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmyfix_10 legfix y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmpfix_1 legfix pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmpfix_2 legfix pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmpfix_3 legfix pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmpfix_4 legfix pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmpfix_5 legfix pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmpfix_6 legfix pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmpfix_7 legfix pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmpfix_8 legfix pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmpfix_9 legfix pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmpfix_10 legfix pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmyfix_1 legfix y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=10 mult=10
+xmpfix_1 legfix pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=10 mult=10
 xmyfix_11 legfix y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.43 l=4 nf=1 ad=0.1247 as=0.1247 pd=1.44 ps=1.44
 xmpfix_11 legfix pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.43 l=4 nf=1 ad=0.1247 as=0.1247 pd=1.44 ps=1.44
 xmsfix rs vss legfix vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ always on, matches the switched legs
 xmy0_1 leg0 y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmp0_1 leg0 pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xms0 rs sel0 leg0 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ L=1 keeps off-leakage under 0.1 percent of a leg at ff
-xmy1_1 leg1 y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmy1_2 leg1 y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmp1_1 leg1 pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmp1_2 leg1 pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmy1_1 leg1 y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=2 mult=2
+xmp1_1 leg1 pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=2 mult=2
 xms1 rs sel1 leg1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmy2_1 leg2 y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmy2_2 leg2 y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmy2_3 leg2 y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmy2_4 leg2 y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmp2_1 leg2 pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmp2_2 leg2 pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmp2_3 leg2 pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmp2_4 leg2 pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmy2_1 leg2 y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=4 mult=4
+xmp2_1 leg2 pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=4 mult=4
 xms2 rs sel2 leg2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * TRIM DECODE

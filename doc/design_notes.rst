@@ -1090,3 +1090,35 @@ The gap is now computed from rd_l so that both outer end contacts sit on the
 walls between slots 0 and 1 and slots 10 and 11 for any length. With it the
 core's configuration ends in SIGNOFF PASS (DRC, LVS, extraction; stress_offset
 0.0 mV and drain_pole 119.0 to 149.6 MHz, `signoff run signoff/vga_core.toml`).
+
+CI over its CPU budget
+----------------------
+
+A clean-clone `.ci/run` of 082f31c took 18 min 10 s on 8 cores and 124.3
+CPU-minutes (user 7207 s, system 248 s, `/usr/bin/time`), against 90. The
+ngspice logs of that run add up to 108 minutes: gain 30, hd3 25, bw 8, function
+8, trim 8, and under 5 for each other bench. About a fifth of every run is
+parsing the kit's models and expanding our instances, and most of the rest is
+device evaluation. The operating points are costly as well (500 to 1400
+iterations each, always ending in gmin stepping). Neither a .nodeset of the
+whole tt solution nor more Newton iterations, gmin factors or source stepping
+saved more than a fifth of an operating point (op-only copies of the hd3 deck at
+tt and ss_cold, schematic blocks with the extracted core).
+
+The blocks outside the core held 465 transistor instances, 345 of them copies of
+a unit in the router, spacing reference, ladders, CMFB, bias and output stage.
+Each group of identical copies is now one instance of the unit with m and mult
+both set to the count. The kit's models scale the mismatch draw by
+1/sqrt(l w mult), so one draw of the group has the spread of the sum of that many
+independent units. A scratch deck checked it on 60 seeds at tt: fifteen 2/1 um
+nfet_01v8 units with their gates held at 0.75 V gave 0.764 % of current spread,
+and one instance with m=15 mult=15 gave 0.758 %. Without mult the group would
+carry the spread of a single unit.
+
+The transistor count outside the core fell from 465 to 128. The figures of the
+gain, bw, trim, model, startup and cmfb benches at tt are the same to the printed
+digits as in the CI run above (`signoff sim`, extracted core), and the gain bench
+took 220 s in place of 376 s. The mismatch samples are drawn device by device,
+so every sampled figure (HD3, ripple with mismatch, chain offset) moves. The
+core keeps its unit instances, because its schematic is compared with the
+layout.

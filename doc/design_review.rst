@@ -7,7 +7,10 @@ ran no simulation. The first draft drew five findings that changed the
 architecture (D1 to D5). The redesigned plan drew nine more (R1 to R9). A
 second reading of the plan against the specification added two cases (P1, P2).
 A review of the first build, which ran two single-corner simulations, found five
-more (B1 to B5) and a few lesser remarks, listed at the end. Each row gives the failing case, its severity, the fix in the design, the run
+more (B1 to B5) and a few lesser remarks (B6). A review of the drawn core, its
+extraction, the benches and the model against the specification found five
+more (L1 to L5), each confirmed by the reviewer with single-corner runs in a copy.
+Each row gives the failing case, its severity, the fix in the design, the run
 that covers it and what that run shows now. Figures are from the runs of the
 sign-off configuration named in the row, with the other blocks as schematics.
 Where a row holds the drawn core, its figure says extracted.
@@ -148,7 +151,7 @@ Where a row holds the drawn core, its figure says extracted.
      - The isolated p-wells sharpen the pair curves, and the spacing (R_S 15 units) was set to hold the top-mirror headroom at sf -40 C. The fs crossing is now a corner.
      - gain bench range_db at every corner, extracted core (row gain_range)
      - partly met: 12.75 dB at worst (ss_cold, trimmed code 3, extracted, whole run of fe71c35; 13.31 dB at code 4), 13.14 to 13.44 dB elsewhere; the 13 dB aim is missed at ss_cold, and the 15 dB stretch row is missed everywhere
-   * - L1
+   * - B6
      - Lesser remarks: vga_cmfb's cascode nets named vcp and vcn, a stale design note on lvt cascodes in the replica, current ratios built both from unit instances and from nf, parameters declared twice in function.sp, two wire estimates with one name.
      - low
      - Cascode nets renamed pcasc and ncasc; the replica note now says why the cascodes were removed; the follower sources, output sinks and CMFB bias copies are unit instances of their diodes and so are the router's mirrors; every wire estimate is cwire_ plus its net, unique in the design. function.sp sets its control step with alterparam instead of declaring the fixture's parameters again.

@@ -42,7 +42,7 @@ reset
 op
 let vout = v(outp)
 let vgs_o = v(dp) - v(outp)
-let isink_ua = (@m.xbuf.xmsp_1.msky130_fd_pr__nfet_01v8[id] + @m.xbuf.xmsp_2.msky130_fd_pr__nfet_01v8[id] + @m.xbuf.xmsp_3.msky130_fd_pr__nfet_01v8[id] + @m.xbuf.xmsp_4.msky130_fd_pr__nfet_01v8[id] + @m.xbuf.xmsp_5.msky130_fd_pr__nfet_01v8[id] + @m.xbuf.xmsp_6.msky130_fd_pr__nfet_01v8[id])*1e6
+let isink_ua = @m.xbuf.xmsp_1.msky130_fd_pr__nfet_01v8[id]*1e6
 let vdsat_sink = @m.xbuf.xmsp_1.msky130_fd_pr__nfet_01v8[vdsat]
 let sink_margin_mv = (0.45 - 0.11 - vdsat_sink - 0.05)*1000
 print vout vgs_o isink_ua sink_margin_mv

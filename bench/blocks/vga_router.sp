@@ -85,17 +85,18 @@ foreach cm 0.45 0.30 0.55
   end
 
 * OFF SIDE AND ON SIDE AT +-600 MV
-* The off side's current is read from its dump diode, as a share of the tail. The on side
+* The off side's current is read from its dump diode, fifteen of the side's sixteen units, as a
+* share of the tail. The on side
 * leaves saturation here at fs 85 C and a 0.30 V common mode, which the dumps make harmless,
 * so margin_pair_beyond is printed for reference and checked by nothing.
   alter @vd[dc] = -0.6
   op
-  let off_min_gain_pct = 100*16*@m.xdut.xmdn_1.msky130_fd_pr__nfet_01v8_lvt[id]/is_tail
+  let off_min_gain_pct = 100*16/15*@m.xdut.xmdn_1.msky130_fd_pr__nfet_01v8_lvt[id]/is_tail
   let margin_pair_beyond_low = (v(xdut.sp) - v(xdut.dumpp)) - abs(@m.xdut.xmp_2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
   print off_min_gain_pct margin_pair_beyond_low
   alter @vd[dc] = 0.6
   op
-  let off_max_gain_pct = 100*16*@m.xdut.xmdp_1.msky130_fd_pr__nfet_01v8_lvt[id]/is_tail
+  let off_max_gain_pct = 100*16/15*@m.xdut.xmdp_1.msky130_fd_pr__nfet_01v8_lvt[id]/is_tail
   let margin_pair_beyond_high = (v(xdut.sn) - v(xdut.dumpn)) - abs(@m.xdut.xmn_2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
   print off_max_gain_pct margin_pair_beyond_high
 

@@ -161,13 +161,16 @@ the process, passive and bias crossings with `make crossings`.
 vga_core is drawn by `layout/vga_core.tcl`, one Magic script that places the kit's
 device generators and wires them with plain rectangles. `make layout` writes
 `build/layout/vga_core.mag` and `.gds`, and then checks the placement read back
-from the drawn cell. The core measures 91.5 by 37.1 um.
+from the drawn cell. The core measures 97.9 by 37.1 um.
 
 Each pair sits in its own isolated p-well, tied to its tail through a p-tap, inside
 one deep n-well that n-well walls split into twelve pockets. Within a pocket the
-A and B devices are split into halves placed A B B A about the pair's centre. The
-tails sit under their pairs on the substrate, with the tail master and dummies at
-the ends. The pairs are placed in the order 9 0 8 3 11 1 4 10 2 7 5 6, and the
+A and B devices are split into halves on two islands, A B and B A, so every A
+finger has a B finger at the same distance from a diffusion end and the pair
+carries no offset from diffusion stress. The tails sit under their pairs on the
+substrate, with the tail master and dummies at the ends. The drain buses cross at
+the array centre, and pairs 6 to 11 put their B halves outside, so the taps of
+both ladders and the two drains see the same wiring. The pairs are placed in the order 9 0 8 3 11 1 4 10 2 7 5 6, and the
 placement check (`python3 -m vga.placement`) computes two figures from the drawn
 positions and fails the build unless both are zero:
 

@@ -128,7 +128,7 @@ supply ends (the full table is in the trim report, `trim_report.md`):
 
 ![minimum gain before and after trim](trim_min_gain.png)
 
-The drawn gain core, 91.5 by 37.1 um:
+The drawn gain core, 97.9 by 37.1 um:
 
 ![vga_core layout](vga_core_layout.png)
 
