@@ -1105,8 +1105,9 @@ whole tt solution nor more Newton iterations, gmin factors or source stepping
 saved more than a fifth of an operating point (op-only copies of the hd3 deck at
 tt and ss_cold, schematic blocks with the extracted core).
 
-The blocks outside the core held 465 transistor instances, 345 of them copies of
-a unit in the router, spacing reference, ladders, CMFB, bias and output stage.
+The blocks outside the core held 462 transistor instances in one amplifier,
+most of them copies of a unit in the router, spacing reference, ladders, CMFB,
+bias and output stage.
 Each group of identical copies is now one instance of the unit with m and mult
 both set to the count. The kit's models scale the mismatch draw by
 1/sqrt(l w mult), so one draw of the group has the spread of the sum of that many
@@ -1115,7 +1116,7 @@ nfet_01v8 units with their gates held at 0.75 V gave 0.764 % of current spread,
 and one instance with m=15 mult=15 gave 0.758 %. Without mult the group would
 carry the spread of a single unit.
 
-The transistor count outside the core fell from 465 to 128. The figures of the
+The transistor count outside the core fell from 462 to 109. The figures of the
 gain, bw, trim, model, startup and cmfb benches at tt are the same to the printed
 digits as in the CI run above (`signoff sim`, extracted core), and the gain bench
 took 220 s in place of 376 s. The mismatch samples are drawn device by device,
