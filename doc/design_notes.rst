@@ -693,6 +693,46 @@ loop around the chain, with a high-pass corner under 1 MHz, would remove it. It
 changes how the DC benches measure gain and has not been built, and
 `signoff/pending` lists the row.
 
+With the mirrored islands (no stress offset) and the grouped unit copies, the
+clean-clone CI of 40bd986 gives 401.0 mV at tt sample 7 and 11.9 to 266.1 mV for
+the other seven samples (one sigma 141 mV, first stage 15.6 mV). The mismatch
+samples are drawn anew whenever the netlist's device list changes, so these are
+not the samples of the table above.
+
+To find where it comes from we kept the mismatch of one group of devices and
+set mult to 1e12 on every other transistor, which removes its draw without
+moving its operating point (scratch copies of sample 7's deck from that run,
+with sign-off's ngspice settings):
+
+================================  ==========================
+Devices with mismatch             Second stage output (mV)
+================================  ==========================
+all                               -401.0
+input followers (xmf)             -269.6
+follower current sources (xmc)    -50.4
+gain core (pairs, tails, loads)   -85.6
+output followers and sinks        -35.8
+CMFB, router, spacing, bias       under 0.01
+================================  ==========================
+
+The pfet_01v8_lvt input followers, 96/0.35 um, give two thirds of the offset. A
+larger follower was tried in the cells (chain_offset at tt with 8 samples, and
+gain, chain and bw at sf_cold, fs_hot and ss_cold, extracted core):
+
+- 192/0.7 um (four times the area): sample 7 at 311.3 mV, still over 300.
+- 288/1.05 um (nine times): 271.2 mV at worst, so the row is met, and the chain
+  bandwidth rises to 59.1 MHz at ss_cold. But the lvt threshold grows with L,
+  and headroom_margin falls to -103.1 mV (sf_cold, -40 C, 1.62 V, input 0.50 V).
+
+The follower source must stay in the window between the top mirror at sf -40 C
+(15.6 mV of margin) and the tails at fs 85 C (24.9 mV). A scratch deck of one
+follower at 0.44 mA gave its V_SG against the 96/0.35 um device: 168/0.4 um
+moves it by +6.9 mV at sf -40 C and -15.7 mV at fs 85 C, which fits, but only
+doubles the area, and 264/0.45 um (3.5 times) moves it by +13.8 and -24.0 mV,
+which leaves about 1 mV at each end. Neither would bring sample 7 under 300 mV
+by the table above. The cells keep the 96/0.35 um follower, and the row needs
+the offset-cancellation loop.
+
 Overload and the next stage's input common mode
 -----------------------------------------------
 
