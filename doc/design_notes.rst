@@ -387,13 +387,15 @@ was run with attempt 1 at fs, 85 C, 1.62 V with the control common mode at 0.30,
 source then rises, the off side conducts, the cut-off no longer exceeds what ngate
 receives, and the state holds itself.
 
-| Control common mode | I_L left at maximum gain | I_L at minimum gain |
-|---|---|---|
-| 0.30 V | 68.9 uA (33 %) | 203 uA (-4 %) |
-| 0.35 V | 33.1 uA (16 %) | 207 uA |
-| 0.40 V | 5.2 uA (2.5 %) | 210 uA |
-| 0.45 V | 0.25 uA (0.12 %) | 211 uA |
-| 0.55 and 0.60 V | under 0.03 uA | 211 uA |
+===================  ========================  ===================
+Control common mode  I_L left at maximum gain  I_L at minimum gain
+===================  ========================  ===================
+0.30 V               68.9 uA (33 %)            203 uA (-4 %)
+0.35 V               33.1 uA (16 %)            207 uA
+0.40 V               5.2 uA (2.5 %)            210 uA
+0.45 V               0.25 uA (0.12 %)          211 uA
+0.55 and 0.60 V      under 0.03 uA             211 uA
+===================  ========================  ===================
 
 At tt, ss -40 C and ff 85 C the 0.30 V case leaves under 0.15 uA. The first
 router left 0.68 % here, so the sense subtraction of attempt 1 made this crossing
@@ -608,13 +610,15 @@ input. The deck takes 24 to 32 s per corner.
 Runs: `signoff sim signoff/vga.toml chain` at all five corners, extracted core,
 before any change to the cells.
 
-| Corner | Range (dB) | Chain bandwidth (MHz) | First stage (MHz) | Second stage (MHz) |
-|---|---|---|---|---|
-| tt | 26.89 | 54.3 | 83.5 | 83.2 |
-| ss_cold | 26.62 | 48.4 | 74.2 | 74.0 |
-| ff_hot | 26.59 | 63.0 | 97.1 | 96.6 |
-| fs_hot | 26.61 | 51.7 | 79.6 | 79.3 |
-| sf_cold | 26.27 | 57.5 | 88.3 | 88.0 |
+=======  ==========  =====================  =================  ==================
+Corner   Range (dB)  Chain bandwidth (MHz)  First stage (MHz)  Second stage (MHz)
+=======  ==========  =====================  =================  ==================
+tt       26.89       54.3                   83.5               83.2
+ss_cold  26.62       48.4                   74.2               74.0
+ff_hot   26.59       63.0                   97.1               96.6
+fs_hot   26.61       51.7                   79.6               79.3
+sf_cold  26.27       57.5                   88.3               88.0
+=======  ==========  =====================  =================  ==================
 
 The range row (24 dB) is met everywhere. The bandwidth row (50 MHz) is missed at
 ss_cold. Each stage keeps a nearly single-pole response, so the chain reaches
@@ -655,15 +659,17 @@ its output. A scratch copy of the hd3 deck added a differential DC input, set
 the 10 MHz tone for 160 mVpp at the output by AC at that operating point, and
 read HD3 from the last four periods (extracted core, no mismatch).
 
-| Output offset, tt (mV) | HD3 (dBc) | Output offset, ss_cold (mV) | HD3 (dBc) | Output offset, ff_hot (mV) | HD3 (dBc) |
-|---|---|---|---|---|---|
-| 0 | -70.2 | 0 | -64.5 | 0 | -74.1 |
-| 201 | -69.5 | 175 | -64.3 | 337 | -67.7 |
-| 391 | -66.0 | 336 | -64.1 | 537 | -68.1 |
-| 561 | -60.4 | 469 | -63.5 | 625 | -65.3 |
-| 697 | -60.4 | 519 | -57.0 | 704 | -59.8 |
-| 785 | -46.2 | 595 | -45.4 | 768 | -52.5 |
-|  |  |  |  | 809 | -41.7 |
+======================  =========  ===========================  =========  ==========================  =========
+Output offset, tt (mV)  HD3 (dBc)  Output offset, ss_cold (mV)  HD3 (dBc)  Output offset, ff_hot (mV)  HD3 (dBc)
+======================  =========  ===========================  =========  ==========================  =========
+0                       -70.2      0                            -64.5      0                           -74.1
+201                     -69.5      175                          -64.3      337                         -67.7
+391                     -66.0      336                          -64.1      537                         -68.1
+561                     -60.4      469                          -63.5      625                         -65.3
+697                     -60.4      519                          -57.0      704                         -59.8
+785                     -46.2      595                          -45.4      768                         -52.5
+\                                                                          809                         -41.7
+======================  =========  ===========================  =========  ==========================  =========
 
 The stage stays linear until its output nears full scale and then falls off a
 cliff. -45 dBc is reached at about 790 mV at tt, 598 mV at ss_cold and 796 mV at
@@ -672,16 +678,18 @@ covers the gain spread between corners and the offset's drift, which the tt-only
 sample run does not see. At 300 mV the table gives -64 dBc or lower at all three
 corners.
 
-| Sample | First stage output (mV) | Second stage output (mV) | Second stage input common mode from 0.45 V (mV) |
-|---|---|---|---|
-| 1 | -3.8 | -31.6 | 12.1 |
-| 2 | -1.5 | -14.4 | -14.5 |
-| 3 | -0.8 | -58.7 | 2.6 |
-| 4 | 21.8 | 189.7 | -13.7 |
-| 5 | -13.3 | -137.5 | -3.8 |
-| 6 | -3.3 | -45.9 | 8.3 |
-| 7 | -45.0 | -442.7 | -4.5 |
-| 8 | -26.5 | -290.9 | 17.3 |
+======  =======================  ========================  ===============================================
+Sample  First stage output (mV)  Second stage output (mV)  Second stage input common mode from 0.45 V (mV)
+======  =======================  ========================  ===============================================
+1       -3.8                     -31.6                     12.1
+2       -1.5                     -14.4                     -14.5
+3       -0.8                     -58.7                     2.6
+4       21.8                     189.7                     -13.7
+5       -13.3                    -137.5                    -3.8
+6       -3.3                     -45.9                     8.3
+7       -45.0                    -442.7                    -4.5
+8       -26.5                    -290.9                    17.3
+======  =======================  ========================  ===============================================
 
 Run: `signoff sim signoff/vga.toml chain_offset --corner tt --samples 8`,
 extracted core. The spread is 191 mV (one sigma over the eight samples), and
@@ -748,13 +756,15 @@ to 45 s per corner.
 Run: `signoff sim signoff/vga.toml chain_overload` at all five corners, extracted
 core.
 
-| Corner | Input common mode, low (V) | High (V) | Largest distance (mV) | Recovery (us) |
-|---|---|---|---|---|
-| tt | 0.267 | 0.519 | 183 | 0.40 |
-| ss_cold | 0.350 | 0.729 | 279 | 0.62 |
-| ff_hot | 0.070 | 0.775 | 380 | 0.31 |
-| fs_hot | 0.227 | 0.633 | 223 | 0.55 |
-| sf_cold | 0.295 | 0.650 | 200 | 0.42 |
+=======  ==========================  ========  =====================  =============
+Corner   Input common mode, low (V)  High (V)  Largest distance (mV)  Recovery (us)
+=======  ==========================  ========  =====================  =============
+tt       0.267                       0.519     183                    0.40
+ss_cold  0.350                       0.729     279                    0.62
+ff_hot   0.070                       0.775     380                    0.31
+fs_hot   0.227                       0.633     223                    0.55
+sf_cold  0.295                       0.650     200                    0.42
+=======  ==========================  ========  =====================  =============
 
 Recovery meets 2 us everywhere. The common mode misses 50 mV at every corner. A
 five-cycle burst reads the same at tt and up to 30 mV more elsewhere (410 mV at

@@ -45,21 +45,21 @@ above (plotted from the GDS that `make layout` writes, by `make layout-png`):
 | vdd, vss | supply | 1.62 to 1.98 V |
 | inp, inn | input | signal, common mode 0.40 to 0.50 V |
 | outp, outn | output | in phase with inp, common mode at vref |
-| vcp, vcn | input | gain control, vc = v(vcp) - v(vcn) from -300 mV (minimum gain) to +300 mV (maximum gain), common mode 0.30 to 0.55 V |
+| vcp, vcn | input | gain control, vc = v(vcp) - v(vcn) from -300 mV (minimum gain) to +300 mV (maximum gain), common mode 0.30 to 0.55 V; the gain holds its end value out to +-600 mV |
 | vref | input | output common-mode reference, 0.45 V |
 | trim2, trim1, trim0 | input | static CMOS trim code, default 3'b100 |
 
 ## Results
 
-Every row below is from the whole sign-off run of commit fe71c35 in the project's
-own tree (`signoff run` on each configuration, 33 minutes on 8 cores):
-`signoff/vga.toml` ended in SIGNOFF PASS (21 of 21 rows, 3 of 3 planted faults
-caught) and `signoff/vga_core.toml` in SIGNOFF PASS. vga_core is simulated from its Magic extraction (capacitance only)
-and every other block from its schematic, so every figure holds the drawn core.
-Sign-off's own table labels these rows "schematic", although the netlist it
-simulates holds the extracted core. The Model column gives the Verilog-A model's
-worst figure over the corners, at code 4, from the same run's model bench, for
-the rows that the model reports.
+Every row below is from the clean-clone CI run of commit 40bd986 (`.ci/run` with an
+empty HOME, 9 minutes on 8 cores). `signoff/vga.toml` ended in SIGNOFF OPEN: 29 of
+its 30 items passed, the 3 planted faults were caught, and the one failure,
+chain_offset, is on the pending list. `signoff/vga_core.toml` ended in SIGNOFF PASS.
+vga_core is simulated from its Magic extraction (capacitance only) and every other
+block from its schematic, so every figure holds the drawn core. Sign-off's own table
+labels these rows "schematic", although the netlist it simulates holds the extracted
+core. The Model column gives the Verilog-A model's worst figure over the corners, at
+code 4, from the same run's model bench, for the rows that the model reports.
 
 The corners are tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V, high resistance),
 ff_hot (ff, 85 C, 1.98 V, low resistance), and two process crossings of our own,
@@ -69,54 +69,89 @@ common mode at each corner. Each corner column is the worst figure at that corne
 
 | Row | Limit | tt | ss_cold | ff_hot | fs_hot | sf_cold | Worst | Where | Model |
 |---|---|---|---|---|---|---|---|---|---|
-| Gain span of a 10 MHz tone from power-up, whole amplifier, typical corner | >= 12 dB | 13.39 |  |  |  |  | 13.39 | tt |  |
-| Gain span of a 10 MHz tone from power-up, whole amplifier | >= 12 dB | 13.39 | 13.24 | 13.26 | 13.25 | 13.08 | 13.08 | sf_cold |  |
+| Gain span of a 10 MHz tone from power-up, whole amplifier, typical corner | >= 12 dB | 13.54 |  |  |  |  | 13.54 | tt |  |
+| Gain span of a 10 MHz tone from power-up, whole amplifier | >= 12 dB | 13.54 | 13.3 | 13.47 | 13.32 | 13.19 | 13.19 | sf_cold |  |
 | Gain monotonic in the control over the supply, temperature and input common-mode ranges | >= 1 | 1 | 1 | 1 | 1 | 1 | 1 | tt temp=-40 vdd=1.62 vicm=0.4 |  |
-| Output common mode from the 0.45 V reference, over the whole gain sweep | <= 30 mV | 3.435 | 3.443 | 3.316 | 9.914 | 3.607 | 9.914 | fs_hot temp=-40 vdd=1.62 vicm=0.4 |  |
-| Gain range, extracted core | >= 12 dB | 13.44 | 12.75 | 13.29 | 13.31 | 13.14 | 12.75 | ss_cold | 12.98 (sf_cold) |
-| Gain range, extracted core (stretch) | >= 15 dB | 13.44 | 12.75 | 13.29 | 13.31 | 13.14 | 12.75 | ss_cold | 12.98 (sf_cold) |
-| Maximum gain, loaded by a second stage, extracted core | >= 18 dB | 20.1 | 18.97 | 21.17 | 19.64 | 19.41 | 18.97 | ss_cold | 18.89 (ss_cold) |
-| -3 dB bandwidth at maximum gain, loaded, extracted core | >= 60 MHz | 83.56 | 74.26 | 97.04 | 79.55 | 88.23 | 74.26 | ss_cold |  |
-| HD3 at 10 MHz, 160 mVpp differential output, maximum gain, with mismatch | <= -45 dBc | -69.28 | -63.16 | -73.61 |  |  | -63.16 | ss_cold sample 5 |  |
-| HD3 at 10 MHz, 160 mVpp differential output, minimum gain, with mismatch | <= -45 dBc | -65.82 | -60.5 | -73 |  |  | -60.5 | ss_cold sample 6 |  |
-| HD3 at maximum gain (stretch) | <= -55 dBc | -69.28 | -63.16 | -73.61 |  |  | -63.16 | ss_cold sample 5 |  |
-| HD3 at minimum gain (stretch) | <= -55 dBc | -65.82 | -60.5 | -73 |  |  | -60.5 | ss_cold sample 6 |  |
-| Incremental gain ripple at minimum gain over +-100 mV differential input, after trim | <= 1 dB | 0.0684 | 0.1142 | 0.06328 | 0.1118 | 0.1054 | 0.1142 | ss_cold temp=-40 |  |
-| Minimum gain after trim, distance from typical | <= 1 dB | 0.333 | 0.4395 | 0.7036 | 0.865 | 0.3828 | 0.865 | fs_hot temp=-40 |  |
-| Input-referred noise at 10 MHz, maximum gain, 200 ohm source included | <= 12 nV/rtHz | 8.273 | 7.663 | 8.529 | 9.417 | 7.211 | 9.417 | fs_hot |  |
-| Supply power | <= 4.5 mW | 3.789 |  |  |  |  | 3.789 | tt |  |
-| Phase margin of the common-mode feedback loop | >= 60 deg | 83.51 | 95.14 | 76.72 | 104.6 | 93.24 | 76.72 | ff_hot |  |
-| Bias settled to 1% after the supply ramp ends, for fast and slow ramps | <= 10 us | 0.8238 | 1.118 | 0.3564 | 0.9389 | 0.969 | 1.118 | ss_cold ramp_us=1 |  |
-| Model against transistors, gain at five control points, worst difference | <= 0.5 dB | 0.08752 | 0.0817 | 0.0932 | 0.1252 | 0.086 | 0.1252 | fs_hot |  |
-| Smallest headroom margin of the plan's table, codes 0 and 7, +-50 mV DC on each input, minimum gain | >= 0 mV | 60.2 | 76.8 | 34.04 | 25.35 | 20.34 | 20.34 | sf_cold temp=85 vdd=1.62 vicm=0.5 |  |
-| Start-up branch current after settling, share of the bias reference | <= 1 % | 0.1203 | 0.00249 | 0.4105 | 0.03642 | 0.0009375 | 0.4105 | ff_hot ramp_us=1 |  |
-| -3 dB bandwidth at maximum gain, loaded, at both temperature and supply ends, extracted core | >= 60 MHz | 81.77 | 71.08 | 96.92 | 79.3 | 84.82 | 71.08 | ss_cold temp=85 vdd=1.62 |  |
-| Minimum gain after a trim picked at 27 C and 1.8 V, distance from typical, at both supply and temperature ends | <= 1 dB | 0.5947 | 0.4395 | 0.7036 | 0.865 | 0.459 | 0.865 | fs_hot temp=-40 vdd=1.62 |  |
-| Incremental gain ripple at minimum gain over +-100 mV differential input, code 4, with mismatch | <= 1 dB | 0.4309 |  |  |  |  | 0.4309 | tt sample 8 |  |
+| Output common mode from the 0.45 V reference, over the whole gain sweep | <= 30 mV | 3.44 | 3.439 | 3.444 | 7.61 | 3.602 | 7.61 | fs_hot temp=-40 vdd=1.62 vicm=0.4 |  |
+| Gain range, extracted core | >= 12 dB | 13.6 | 12.8 | 13.53 | 13.43 | 13.24 | 12.8 | ss_cold | 13.08 (sf_cold) |
+| Gain range, extracted core (stretch) | >= 15 dB | 13.6 | 12.8 | 13.53 | 13.43 | 13.24 | 12.8 | ss_cold | 13.08 (sf_cold) |
+| Maximum gain, loaded by a second stage, extracted core | >= 18 dB | 20.44 | 19.45 | 21.15 | 19.91 | 19.74 | 19.45 | ss_cold | 19.37 (ss_cold) |
+| -3 dB bandwidth at maximum gain, loaded, extracted core | >= 60 MHz | 89.19 | 78.74 | 103.6 | 85.41 | 93.62 | 78.74 | ss_cold |  |
+| HD3 at 10 MHz, 160 mVpp differential output, maximum gain, with mismatch | <= -45 dBc | -70.39 | -64.45 | -70.3 |  |  | -64.45 | ss_cold sample 7 |  |
+| HD3 at 10 MHz, 160 mVpp differential output, minimum gain, with mismatch | <= -45 dBc | -69.6 | -65.82 | -72.84 |  |  | -65.82 | ss_cold sample 8 |  |
+| HD3 at maximum gain (stretch) | <= -55 dBc | -70.39 | -64.45 | -70.3 |  |  | -64.45 | ss_cold sample 7 |  |
+| HD3 at minimum gain (stretch) | <= -55 dBc | -69.6 | -65.82 | -72.84 |  |  | -65.82 | ss_cold sample 8 |  |
+| Incremental gain ripple at minimum gain over +-100 mV differential input, after trim | <= 1 dB | 0.09582 | 0.09676 | 0.1883 | 0.8039 | 0.09633 | 0.8039 | fs_hot temp=85 |  |
+| Minimum gain after trim, distance from typical | <= 1 dB | 0.3379 | 0.1883 | 0.3947 | 0.7109 | 0.3464 | 0.7109 | fs_hot temp=-40 |  |
+| Input-referred noise at 10 MHz, maximum gain, 200 ohm source included | <= 12 nV/rtHz | 8.313 | 7.719 | 8.553 | 9.448 | 7.265 | 9.448 | fs_hot |  |
+| Supply power | <= 4.5 mW | 3.882 |  |  |  |  | 3.882 | tt |  |
+| Phase margin of the common-mode feedback loop | >= 60 deg | 63.96 | 63.45 | 64.7 | 65.7 | 65.88 | 63.45 | ss_cold |  |
+| Bias settled to 1% after the supply ramp ends, for fast and slow ramps | <= 10 us | 0.7645 | 1.278 | 0.2806 | 0.8272 | 1.059 | 1.278 | ss_cold ramp_us=1 |  |
+| Model against transistors, gain at five control points, worst difference | <= 0.5 dB | 0.08393 | 0.08175 | 0.1214 | 0.3156 | 0.0861 | 0.3156 | fs_hot |  |
+| Smallest headroom margin of the plan's table, codes 0 and 7, +-50 mV DC on each input, minimum gain | >= 0 mV | 60.2 | 73.49 | 34.05 | 24.88 | 15.62 | 15.62 | sf_cold temp=85 vdd=1.62 vicm=0.5 |  |
+| Start-up branch current after settling, share of the bias reference | <= 1 % | 0.1203 | 0.00249 | 0.4105 | 0.03642 | 0.0009374 | 0.4105 | ff_hot ramp_us=1 |  |
+| -3 dB bandwidth at maximum gain, loaded, at both temperature and supply ends, extracted core | >= 60 MHz | 86.89 | 75.37 | 103.1 | 85 | 90.02 | 75.37 | ss_cold detail=0 temp=85 vdd=1.62 |  |
+| Minimum gain after a trim picked at 27 C and 1.8 V, distance from typical, at both supply, temperature and input common-mode ends | <= 1 dB | 0.5566 | 0.5188 | 0.7174 | 0.7983 | 0.4147 | 0.7983 | fs_hot temp=-40 |  |
+| Incremental gain ripple at minimum gain over +-100 mV differential input, code 4, with mismatch | <= 1 dB | 0.423 |  |  |  |  | 0.423 | tt sample 5 |  |
+| Common-mode input to differential output at 10 MHz, maximum gain, extracted core | <= -70 dB | -94.72 | -91.74 | -98.14 | -94.37 | -93.54 | -91.74 | ss_cold |  |
+| Supply to differential output at 10 MHz, maximum gain, extracted core | <= -70 dB | -88.16 | -87.4 | -89.32 | -87.98 | -88.67 | -87.4 | ss_cold |  |
+| Gain range of two stages in cascade, code 4, 1 MHz, extracted core | >= 24 dB | 27.21 | 26.75 | 27.05 | 26.86 | 26.5 | 26.5 | sf_cold |  |
+| -3 dB bandwidth of two stages in cascade at maximum gain, loaded by a third, extracted core | >= 50 MHz | 57.98 | 51.39 | 67.12 | 55.61 | 60.98 | 51.39 | ss_cold |  |
+| DC offset at the second stage's output, two stages in cascade at maximum gain, with mismatch, extracted core | <= 300 mV | 401 |  |  |  |  | 401 | tt sample 7 |  |
+| Second stage's input common mode during and after a 1 Vpp 10 MHz burst at maximum gain, largest distance from 0.45 V, extracted core | <= 50 mV | 39.12 | 23.89 | 41.06 | 23.97 | 21.32 | 41.06 | ff_hot |  |
+| Chain outputs back within 1 % of their values before a 1 Vpp 10 MHz burst at maximum gain, time after the burst, extracted core | <= 2 us | 0.4234 | 0.03689 | 0.4125 | 0.376 | 0.2394 | 0.4234 | tt |  |
+| Largest departure of the gain from its value at the nearer end, for control 300 to 600 mV beyond either end | <= 0.05 dB | 0.001716 | 0.001932 | 0.002349 | 0.001682 | 0.002533 | 0.002533 | sf_cold vccm=0.55 |  |
+| Gain monotonic in the control from -600 to +600 mV | >= 1 | 1 | 1 | 1 | 1 | 1 | 1 | tt vccm=0.3 |  |
 
 The table was printed by `python3 -m vga.electrical build/signoff/vga` from that
-run. The gain stretch row (15 dB) is missed at every corner (12.75 dB at worst),
-and both HD3 stretch rows (-55 dBc) are met, the minimum-gain one by 5.5 dB. The
-mismatch draws fall device by device in netlist order, so the router change of
-fe71c35 moved every HD3 and ripple sample (the run before it gave -55.2 dBc at
-worst at minimum gain). The
-trim search runs at 27 C, 1.8 V and 0.45 V input common mode at each process
-corner, and the range row takes the smaller of the code-4 range and the range at
-the picked code. The model agrees with the transistors within 0.13 dB at every
-corner (fs_hot is the worst).
+run. The gain stretch row (15 dB) is missed at every corner (12.80 dB at worst),
+and both HD3 stretch rows (-55 dBc) are met. The mismatch samples are drawn device
+by device in netlist order, so any change to the device list moves every HD3, ripple
+and offset sample. The trim search runs at 27 C, 1.8 V and 0.45 V input common mode
+at each process corner, and the range row takes the smaller of the code-4 range and
+the range at the picked code. The model agrees with the transistors within 0.32 dB
+at every corner (fs_hot is the worst).
 
-The core's own configuration, `signoff/vga_core.toml`, holds DRC, LVS and
-extraction of the drawn core and one row on it alone: the drain pole at maximum
-gain, which must stay at 100 MHz or above. The same CI run gave 117.7, 109.1 and
-134.1 MHz at tt, ss_cold and ff_hot (extracted).
+### Two stages in cascade
+
+The receiver chains identical stages DC-coupled, so the chain benches drive two
+stages from the 200 Ohm source into a third at mid gain, every stage with its own
+trim pins at code 4 and one shared control (same run, extracted core):
+
+| Figure | Limit | Worst | Where |
+|---|---|---|---|
+| Gain range at 1 MHz | >= 24 dB | 26.50 dB | sf_cold |
+| -3 dB bandwidth at maximum gain | >= 50 MHz | 51.4 MHz | ss_cold |
+| Second stage's output offset at maximum gain, 8 mismatch samples | <= 300 mV | 401.0 mV, not met | tt sample 7 |
+| Second stage's input common mode in a 1 Vpp 10 MHz burst, distance from 0.45 V | <= 50 mV | 41.1 mV | ff_hot |
+| Chain output back within 1 % after the burst | <= 2 us | 0.42 us | tt |
+
+The offset limit is our own, half the output offset at which one stage's HD3 at
+160 mVpp falls to -45 dBc at the worst of tt, ss_cold and ff_hot. Seven samples
+of eight meet it, and the eighth still leaves the second stage linear (about -66
+dBc). The input followers give two thirds of the offset, and a follower large
+enough to meet the row leaves the headroom window. The row waits for an
+offset-cancellation loop and is listed in `signoff/pending`.
+
+### Control range
+
+The gain holds its end value beyond either end of the control: from -600 to
++600 mV at control common modes of 0.30 and 0.55 V it moves by at most 0.0025 dB
+past +-300 mV and stays monotonic at every corner (ends bench, same run).
 
 The control law comes from a degenerated router pair. The 10 % to 90 % span of the
-gain range covers 290 mV of the control at tt (237 to 338 mV over the corners and
-conditions, gain bench, extracted core), with a peak slope of 50 dB/V, short of
-the 400 mV aimed at after three recorded attempts, and `signoff/pending` lists it.
-The control common mode may lie anywhere from 0.30 to 0.55 V. Both ends, and the
-passive crossing ss with low resistance and capacitance, were run once in the gain
-bench outside CI (design notes).
+gain range covers 289.8 mV of the control at tt (236.6 to 338.5 mV over the corners
+and conditions, gain bench, extracted core, same run), with a peak slope of 49.6 dB/V,
+short of the 400 mV aimed at after three recorded attempts, and `signoff/pending`
+lists it.
+
+### Drawn core
+
+The core's own configuration, `signoff/vga_core.toml`, holds DRC, LVS and
+extraction of the drawn core and two rows on it alone: the drain pole at maximum
+gain (at least 100 MHz) and the input offset of a drawn pair from the diffusion
+spacing of its fingers (at most 0.5 mV). The same run gave 130.3, 119.0 and
+149.6 MHz, and 0.0 mV at tt, ss_cold and ff_hot (extracted).
 
 ## Running it
 
@@ -132,9 +167,10 @@ Run the unit tests of the measurement code:
 
     make test
 
-`.ci/run` (unit tests, layout, both sign-off runs) took 27 minutes on 8 cores on a clean
-clone of 8ad8a33, against the 30 minutes that CI aims at. The gain, trim and hd3
-benches take most of it.
+`.ci/run` (unit tests, layout, both sign-off runs) took 9 min 6 s of wall time and
+60.2 CPU-minutes (user 3520 s, system 89 s) on 8 cores, on a clean clone of 40bd986
+with an empty HOME, measured with `/usr/bin/time -v`. CI allows 90 CPU-minutes, so
+a 2-core machine needs about half an hour. The gain and hd3 benches take most of it.
 
 `make signoff` builds the core layout first (`make layout`, which needs Magic) and then
 runs both configurations; KLayout and Netgen serve the core's DRC and LVS.
