@@ -129,6 +129,25 @@ def test_single_run_refuses_two(tmp_path):
         sheet.single_run(tmp_path / "nothing", "trim", KNOWN)
 
 
+def _write_bw_run(base, name, detail):
+    folder = base / "spec" / "bw" / name
+    folder.mkdir(parents=True)
+    (folder / "run.sp").write_text(f"* {name}\n.temp 27\n.param vdd=1.8\n.param detail=1\n.param detail={detail}\n")
+    (folder / "cells.spice").write_text("* The cells of bench bw\n* vga_core, extracted by Magic\n.subckt vga_core vdd vss\n.ends\n")
+
+
+def test_detailed_bw_run_skips_the_ends_rows(tmp_path):
+    _write_bw_run(tmp_path, "tt_temp_27.0_vdd_1.8", 1)
+    _write_bw_run(tmp_path, "tt_detail_0_temp_27.0_vdd_1.8", 0)
+    assert sheet.detailed_bw_run(tmp_path, KNOWN).folder.name == "tt_temp_27.0_vdd_1.8"
+
+
+def test_detailed_bw_run_refuses_none(tmp_path):
+    _write_bw_run(tmp_path, "tt_detail_0_temp_27.0_vdd_1.8", 0)
+    with pytest.raises(SheetError):
+        sheet.detailed_bw_run(tmp_path, KNOWN)
+
+
 # TRIM TABLE
 
 def test_trim_table(tmp_path):

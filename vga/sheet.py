@@ -240,9 +240,18 @@ def plot_gain(outputs, path):
 
 # FREQUENCY RESPONSE
 
+def detailed_bw_run(output, known):
+    """The one bw run that wrote both responses; the bandwidth_ends rows run with detail=0."""
+    runs = [run for run in find_runs(output, "bw", known) if float(deck_parameter(run, "detail")) != 0]
+    if len(runs) != 1:
+        names = " ".join(run.folder.name for run in runs)
+        raise SheetError(f"{output}: one bw run with detail expected, found {len(runs)} ({names})")
+    return runs[0]
+
+
 def plot_bandwidth(output, path):
     known = corners()
-    run = single_run(output, "bw", known)
+    run = detailed_bw_run(output, known)
     own_conditions(run, known)
     figures = printed_figures(run.folder / "post.log", ["bw_mhz", "min_gain_bw_mhz"])
     figure, (axes,) = _figure()

@@ -181,8 +181,8 @@ corners, one `signoff sim` at a time, and then `python3 -m vga.sheet` writes the
 files in `doc/` from those runs. `make trim-report` runs the trim part alone and writes
 `doc/trim_report.md` with its plot. Every plot names the runs it was read from, and
 the script stops with an error when a run's file is missing or garbled.
-`make datasheet-plots` took 23 minutes on 8 shared cores, 17 of them in the 20 trim
-runs (three at a time) and 6 in the three gain runs.
+`make datasheet-plots` took 4 min 29 s on 8 cores (9.3 CPU-minutes) on d7571b9's
+cells, most of it in the 20 trim runs, three at a time.
 
 `make hd3-map` runs the model bench at tt and then the fitted model over the control
 and output level at 10 MHz, and writes `doc/hd3_map.csv` and its plots (about half a

@@ -184,8 +184,8 @@ The drawn gain core, 97.9 by 37.1 um:
 
 `make hd3-map` fits the model at tt and runs it at 10 MHz over the control in
 50 mV steps and differential output levels from 40 to 320 mVpp
-(`hd3_map.csv`, `hd3_map.png`). All 104 points ran. The worst is -62.2 dBc near
-maximum gain (vc = +200 and +300 mV) at 320 mVpp.
+(`hd3_map.csv`, `hd3_map.png`). All 104 points ran. The worst is -62.3 dBc near
+maximum gain at 320 mVpp.
 
 The model holds no mismatch, and its only nonlinearity is the pair law and the
 drain conductance, so it predicts the shape of the map better than its level.
@@ -193,17 +193,18 @@ It was compared with the transistor runs of the hd3 bench at tt, 160 mVpp:
 
 | Gain end | Model | Transistors, no mismatch | Transistors, 8 samples |
 |---|---|---|---|
-| maximum | -74.3 dBc | -70.2 dBc | -71.2 to -69.3 dBc |
-| minimum | -78.4 dBc | -95.3 dBc | -94.8 to -65.8 dBc |
+| maximum | -74.4 dBc | -71.2 dBc | -72.3 to -70.4 dBc |
+| minimum | -77.9 dBc | -90.3 dBc | -92.2 to -69.6 dBc |
 
-At maximum gain the model reads 4.1 dB below the transistors without mismatch.
-At minimum gain the transistors without mismatch are 17 dB cleaner than the model,
+At maximum gain the model reads 3.2 dB below the transistors without mismatch.
+At minimum gain the transistors without mismatch are 12 dB cleaner than the model,
 because the spread array cancels its own third-order term and the model's fitted
 pair law does not reproduce that cancellation. Mismatch breaks it, and the
-samples spread over 29 dB. The map is therefore a record of the trend with gain
+samples spread over 23 dB. The map is therefore a record of the trend with gain
 and level, and the HD3 rows in the table, with mismatch, are the guaranteed
 figures. Runs: `make hd3-map`, `signoff sim signoff/vga.toml hd3 --corner tt
---samples 0`, and the 8 samples at tt of the sign-off run above.
+--samples 0` (both on 40bd986's cells), and the 8 samples at tt of the CI run
+above.
 
 ## Model
 
