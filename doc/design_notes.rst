@@ -1173,3 +1173,7 @@ took 220 s in place of 376 s. The mismatch samples are drawn device by device,
 so every sampled figure (HD3, ripple with mismatch, chain offset) moves. The
 core keeps its unit instances, because its schematic is compared with the
 layout.
+
+The clean-clone `.ci/run` of 40bd986 then took 9 min 6 s and 60.2 CPU-minutes,
+and that of 05df800 (same cells and benches, identical figures) 10 min 39 s and
+70.1 CPU-minutes.
