@@ -280,7 +280,8 @@ headroom from it.
 
 The outputs are NMOS source followers whose common mode the CMFB loop holds at
 vref. With vref at 0.45 V the output sits in the middle of the input common-mode
-range, so an identical stage can be connected directly. All figures are taken with
+range, so an identical stage can be connected directly. The next stage amplifies
+this stage's output offset with the signal (see Two stages in cascade). All figures are taken with
 such a second stage as the load (at mid gain and code 4, on its own supply pin) and
 100 fF on its outputs. A heavier load lowers the bandwidth, which is set at maximum
 gain by the drain nodes of the core and the output followers.
