@@ -118,8 +118,9 @@ def find_runs(output, bench, known):
     return [read_run(folder, bench, known) for folder in folders]
 
 
-def single_run(output, bench, known):
-    runs = find_runs(output, bench, known)
+def single_run(output, bench, known, keep=None):
+    """The one run of a bench, among those that keep accepts where it is given."""
+    runs = [run for run in find_runs(output, bench, known) if keep is None or keep(run)]
     if len(runs) != 1:
         names = " ".join(run.folder.name for run in runs)
         raise SheetError(f"{output}: one {bench} run expected, found {len(runs)} ({names})")
@@ -242,11 +243,7 @@ def plot_gain(outputs, path):
 
 def detailed_bw_run(output, known):
     """The one bw run that wrote both responses; the bandwidth_ends rows run with detail=0."""
-    runs = [run for run in find_runs(output, "bw", known) if float(deck_parameter(run, "detail")) != 0]
-    if len(runs) != 1:
-        names = " ".join(run.folder.name for run in runs)
-        raise SheetError(f"{output}: one bw run with detail expected, found {len(runs)} ({names})")
-    return runs[0]
+    return single_run(output, "bw", known, keep=lambda run: float(deck_parameter(run, "detail")) != 0)
 
 
 def plot_bandwidth(output, path):
