@@ -1177,3 +1177,13 @@ layout.
 The clean-clone `.ci/run` of 40bd986 then took 9 min 6 s and 60.2 CPU-minutes,
 and that of 05df800 (same cells and benches, identical figures) 10 min 39 s and
 70.1 CPU-minutes.
+
+Datasheet plots stopping at the bw run
+--------------------------------------
+
+`make datasheet-plots` stopped at the frequency-response plot, because the bw
+bench now runs twice at one corner and condition: once for the bandwidth row and
+once with detail=0 for bandwidth_ends, which skips the minimum-gain response.
+The plot script asked for exactly one bw run. It now takes the one run whose deck
+has detail set, and still fails when there is none or more than one (unit tests
+in tests/test_sheet.py). The whole target then ran in 4 min 29 s on 8 cores.
