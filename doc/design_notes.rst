@@ -1175,8 +1175,10 @@ core keeps its unit instances, because its schematic is compared with the
 layout.
 
 The clean-clone `.ci/run` of 40bd986 then took 9 min 6 s and 60.2 CPU-minutes,
-and that of 05df800 (same cells and benches, identical figures) 10 min 39 s and
-70.1 CPU-minutes.
+that of 05df800 (same cells and benches, identical figures) 10 min 39 s and
+70.1 CPU-minutes, and that of 7473ef9 11 min 26 s and 76.5 CPU-minutes. The
+spread between these runs of the same work is about a quarter, so the budget
+keeps about 15 % of margin at the slowest.
 
 Datasheet plots stopping at the bw run
 --------------------------------------

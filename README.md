@@ -167,13 +167,13 @@ Run the unit tests of the measurement code:
 
     make test
 
-`.ci/run` (unit tests, layout, both sign-off runs) took 10 min 39 s of wall time and
-70.1 CPU-minutes (user 4082 s, system 124 s) on 8 cores, on a clean clone of 05df800
-with an empty HOME, measured with `/usr/bin/time -v`. The same measurement on 40bd986,
-whose cells and benches are the same, gave 9 min 6 s and 60.2 CPU-minutes, so the CPU
-time moves by about a sixth between runs on this machine. The project holds CI to 90
-CPU-minutes, so a 2-core machine needs about 35 minutes of CI's 120. The gain and hd3
-benches take most of it.
+`.ci/run` (unit tests, layout, both sign-off runs) took 11 min 26 s of wall time and
+76.5 CPU-minutes (user 4467 s, system 122 s) on 8 cores, on a fresh clone of 7473ef9
+beside the project with an empty HOME, measured with `/usr/bin/time -v`. Clean clones
+of 40bd986 and 05df800, with the same cells and benches and identical figures, took
+60.2 and 70.1 CPU-minutes, so the CPU time moves by about a quarter between runs on
+this machine. The project holds CI to 90 CPU-minutes, so a 2-core machine needs
+about 40 minutes of CI's 120. The gain and hd3 benches take most of it.
 
 `make signoff` builds the core layout first (`make layout`, which needs Magic) and then
 runs both configurations; KLayout and Netgen serve the core's DRC and LVS.
