@@ -188,3 +188,9 @@ other blocks from their schematics.
      - R_D's centre (dmid) is a port of the core; a 5 pF MIM capacitor from dmid to pcm lets the loads answer a drain common-mode step at once; pfet_01v8_lvt diodes of 10/0.35 um across each half of R_D hold the drains together; the CMFB output mirrors run at the pair's full ratio with a 1.8 kOhm compensation resistor.
      - chain_overload at every corner (rows chain_overload_cm, at most 50 mV, and chain_overload_recovery, at most 2 us); hd3 and ripple for the cost at small signal
      - met: 41.1 mV at worst (ff_hot) and recovery within 0.42 us (tt), extracted core, that run; HD3 -64.5 dBc at worst (maximum gain, ss_cold sample 7); the clamps raise the ripple after trim to 0.80 dB at fs_hot, 85 C (design notes)
+   * - L6
+     - The datasheet's rejection and overload figures named neither mismatch nor burst length.
+     - low
+     - The documents name both conditions.
+     - rejection and chain_overload, unchanged
+     - no run measures rejection with mismatch or a ten-cycle burst; the documents state both misses

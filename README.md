@@ -93,13 +93,13 @@ common mode at each corner. Each corner column is the worst figure at that corne
 | -3 dB bandwidth at maximum gain, loaded, at both temperature and supply ends, extracted core | >= 60 MHz | 86.89 | 75.37 | 103.1 | 85 | 90.02 | 75.37 | ss_cold detail=0 temp=85 vdd=1.62 |  |
 | Minimum gain after a trim picked at 27 C and 1.8 V, distance from typical, at both supply, temperature and input common-mode ends | <= 1 dB | 0.5566 | 0.5188 | 0.7174 | 0.7983 | 0.4147 | 0.7983 | fs_hot temp=-40 |  |
 | Incremental gain ripple at minimum gain over +-100 mV differential input, code 4, with mismatch | <= 1 dB | 0.423 |  |  |  |  | 0.423 | tt sample 5 |  |
-| Common-mode input to differential output at 10 MHz, maximum gain, extracted core | <= -70 dB | -94.72 | -91.74 | -98.14 | -94.37 | -93.54 | -91.74 | ss_cold |  |
-| Supply to differential output at 10 MHz, maximum gain, extracted core | <= -70 dB | -88.16 | -87.4 | -89.32 | -87.98 | -88.67 | -87.4 | ss_cold |  |
+| Common-mode input to differential output at 10 MHz, maximum gain, without mismatch, extracted core | <= -70 dB | -94.72 | -91.74 | -98.14 | -94.37 | -93.54 | -91.74 | ss_cold |  |
+| Supply to differential output at 10 MHz, maximum gain, without mismatch, extracted core | <= -70 dB | -88.16 | -87.4 | -89.32 | -87.98 | -88.67 | -87.4 | ss_cold |  |
 | Gain range of two stages in cascade, code 4, 1 MHz, extracted core | >= 24 dB | 27.21 | 26.75 | 27.05 | 26.86 | 26.5 | 26.5 | sf_cold |  |
 | -3 dB bandwidth of two stages in cascade at maximum gain, loaded by a third, extracted core | >= 50 MHz | 57.98 | 51.39 | 67.12 | 55.61 | 60.98 | 51.39 | ss_cold |  |
 | DC offset at the second stage's output, two stages in cascade at maximum gain, with mismatch, extracted core | <= 300 mV | 401 |  |  |  |  | 401 | tt sample 7 |  |
-| Second stage's input common mode during and after a 1 Vpp 10 MHz burst at maximum gain, largest distance from 0.45 V, extracted core | <= 50 mV | 39.12 | 23.89 | 41.06 | 23.97 | 21.32 | 41.06 | ff_hot |  |
-| Chain outputs back within 1 % of their values before a 1 Vpp 10 MHz burst at maximum gain, time after the burst, extracted core | <= 2 us | 0.4234 | 0.03689 | 0.4125 | 0.376 | 0.2394 | 0.4234 | tt |  |
+| Second stage's input common mode during and after a three-cycle 1 Vpp 10 MHz burst at maximum gain, largest distance from 0.45 V, extracted core | <= 50 mV | 39.12 | 23.89 | 41.06 | 23.97 | 21.32 | 41.06 | ff_hot |  |
+| Chain outputs back within 1 % of their values before a three-cycle 1 Vpp 10 MHz burst at maximum gain, time after the burst, extracted core | <= 2 us | 0.4234 | 0.03689 | 0.4125 | 0.376 | 0.2394 | 0.4234 | tt |  |
 | Largest departure of the gain from its value at the nearer end, for control 300 to 600 mV beyond either end | <= 0.05 dB | 0.001716 | 0.001932 | 0.002349 | 0.001682 | 0.002533 | 0.002533 | sf_cold vccm=0.55 |  |
 | Gain monotonic in the control from -600 to +600 mV | >= 1 | 1 | 1 | 1 | 1 | 1 | 1 | tt vccm=0.3 |  |
 
@@ -110,7 +110,9 @@ by device in netlist order, so any change to the device list moves every HD3, ri
 and offset sample. The trim search runs at 27 C, 1.8 V and 0.45 V input common mode
 at each process corner, and the range row takes the smaller of the code-4 range and
 the range at the picked code. The model agrees with the transistors within 0.32 dB
-at every corner (fs_hot is the worst).
+at every corner (fs_hot is the worst). The two rejection rows are without
+mismatch: with mismatch, common mode and supply reach the differential output far
+more strongly and miss -70 dB.
 
 ### Two stages in cascade
 
@@ -123,15 +125,17 @@ trim pins at code 4 and one shared control (same run, extracted core):
 | Gain range at 1 MHz | >= 24 dB | 26.50 dB | sf_cold |
 | -3 dB bandwidth at maximum gain | >= 50 MHz | 51.4 MHz | ss_cold |
 | Second stage's output offset at maximum gain, 8 mismatch samples | <= 300 mV | 401.0 mV, not met | tt sample 7 |
-| Second stage's input common mode in a 1 Vpp 10 MHz burst, distance from 0.45 V | <= 50 mV | 41.1 mV | ff_hot |
-| Chain output back within 1 % after the burst | <= 2 us | 0.42 us | tt |
+| Second stage's input common mode in a three-cycle 1 Vpp 10 MHz burst, distance from 0.45 V | <= 50 mV | 41.1 mV | ff_hot |
+| Chain output back within 1 % after the three-cycle burst | <= 2 us | 0.42 us | tt |
 
 The offset limit is our own, half the output offset at which one stage's HD3 at
 160 mVpp falls to -45 dBc at the worst of tt, ss_cold and ff_hot. Seven samples
 of eight meet it, and the eighth still leaves the second stage linear (about -66
 dBc). The input followers give two thirds of the offset, and a follower large
 enough to meet the row leaves the headroom window. The row waits for an
-offset-cancellation loop and is listed in `signoff/pending`.
+offset-cancellation loop and is listed in `signoff/pending`. The overload rows
+hold for a three-cycle burst: a ten-cycle burst takes the second stage's input
+common mode past 50 mV at ff_hot.
 
 ### Control range
 
