@@ -110,9 +110,8 @@ by device in netlist order, so any change to the device list moves every HD3, ri
 and offset sample. The trim search runs at 27 C, 1.8 V and 0.45 V input common mode
 at each process corner, and the range row takes the smaller of the code-4 range and
 the range at the picked code. The model agrees with the transistors within 0.32 dB
-at every corner (fs_hot is the worst). The two rejection rows are without
-mismatch: with mismatch, common mode and supply reach the differential output far
-more strongly and miss -70 dB.
+at every corner (fs_hot is the worst). With mismatch, common mode and supply
+reach the differential output far more strongly and miss -70 dB.
 
 ### Two stages in cascade
 
@@ -133,9 +132,8 @@ The offset limit is our own, half the output offset at which one stage's HD3 at
 of eight meet it, and the eighth still leaves the second stage linear (about -66
 dBc). The input followers give two thirds of the offset, and a follower large
 enough to meet the row leaves the headroom window. The row waits for an
-offset-cancellation loop and is listed in `signoff/pending`. The overload rows
-hold for a three-cycle burst: a ten-cycle burst takes the second stage's input
-common mode past 50 mV at ff_hot.
+offset-cancellation loop and is listed in `signoff/pending`. A ten-cycle burst
+takes the second stage's input common mode past 50 mV at ff_hot.
 
 ### Control range
 
